@@ -1,0 +1,63 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/tapox_*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
+SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB BUSY
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist seq cosim decks readback test unit signoff clean
+
+all: netlist seq cosim decks
+
+netlist: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice -N $*.spice $<
+	@grep -q '^.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+seq: build/spice/tapox_seq.spice
+
+# abc can hang on a long TMPDIR when TERM is unset or dumb
+build/synth/tapox_seq.v: rtl/tapox_seq.sv synth/tapox_seq.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/tapox_seq.log -c synth/tapox_seq.tcl
+
+build/spice/tapox_seq.spice: build/synth/tapox_seq.v synth/verilog_to_spice.tcl
+	tclsh synth/verilog_to_spice.tcl -ports "$(SEQ_PORTS)" $< $@
+
+# sequencer RTL for d_cosim in the whole-macro benches
+cosim: build/sim/seq_cosim.so
+
+build/sim/seq_cosim.so: benches/seq_cosim.v rtl/tapox_seq.sv
+	@mkdir -p build/sim
+	cd build/sim && ngspice vlnggen -- --top-module tapox_seq_cosim ../../benches/seq_cosim.v ../../rtl/tapox_seq.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+
+# the generated decks and top netlist are committed; these rules check they are current
+decks: spice/tapox.spice benches/readback.sp benches/access.sp benches/seq_cosim.spice benches/program.sp
+
+benches/seq_cosim.spice: benches/gen_cosim.tcl
+	tclsh benches/gen_cosim.tcl
+
+benches/program.sp: benches/gen_program.tcl spice/tapox_column.spice $(NETLISTS)
+	tclsh benches/gen_program.tcl
+
+spice/tapox.spice: spice/gen_top.tcl
+	tclsh spice/gen_top.tcl > $@
+
+benches/readback.sp benches/access.sp: benches/gen_decks.tcl scripts/pattern.tcl
+	tclsh benches/gen_decks.tcl
+
+readback: all
+	tclsh scripts/readback.tcl
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+tapox preamp input-referred offset, normal range
+.include ../build/spice/tapox_preamp.spice
+
+vsupply vdd 0 {vdd}
+vrange range 0 0
+iref sr 0 0.95u
+xdut sn sr range vdd 0 tapox_preamp
+* bench fixture: the output is held at the diode level, so both sides see the same drain voltage
+ehold hold 0 sr 0 1
+vmeter hold sn 0
+
+.control
+set num_threads=1
+dc iref 0.95u 0.9595u 0.0095u
+let gm = (0.0095e-6) / (v(sr)[0] - v(sr)[1])
+let gm_us = gm * 1e6
+let ratio_error_pct = (-i(vmeter)[0] / 0.95e-6 - 1) * 100
+let offset_mv = (-i(vmeter)[0] - 0.95e-6) / gm * 1000
+echo "gm_us = $&gm_us"
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

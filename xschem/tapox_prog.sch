@@ -1,0 +1,23 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=BL}
+C {iopin.sym} -300 -270 0 0 {name=p2 lab=PD}
+C {iopin.sym} -300 -240 0 0 {name=p3 lab=INHB}
+C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MPD L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {under 50 mV at 0.5 mA; two fingers share one drain to halve the bitline load} 70 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=BL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=MINH L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds leakage only; L = 0.35 keeps its own leakage off the bitline at 85 C} 70 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -250 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=BL}
+C {lab_pin.sym} -20 -220 0 0 {name=l7 lab=INHB}
+C {lab_pin.sym} 20 -220 0 1 {name=l8 lab=VDD}
