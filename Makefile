@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/tapox_*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
-SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB BUSY
+SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB BUSY SETTLE
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -31,7 +31,7 @@ cosim: build/sim/seq_cosim.so
 
 build/sim/seq_cosim.so: benches/seq_cosim.v rtl/tapox_seq.sv
 	@mkdir -p build/sim
-	cd build/sim && ngspice vlnggen -- --top-module tapox_seq_cosim ../../benches/seq_cosim.v ../../rtl/tapox_seq.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cd build/sim && ngspice vlnggen -- --top-module seq_cosim -Wno-UNUSEDSIGNAL ../../benches/seq_cosim.v ../../rtl/tapox_seq.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 
 # the generated decks and top netlist are committed; these rules check they are current
 decks: spice/tapox.spice benches/readback.sp benches/access.sp benches/seq_cosim.spice benches/program.sp

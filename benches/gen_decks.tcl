@@ -45,7 +45,7 @@ proc level_pwl {name node values} {
     return "v$name ${node}_src 0 pwl([join $points])\nr$name ${node}_src $node 100"
 }
 
-proc deck {title ops measures extra_save stop} {
+proc deck {title ops measures extra_save stop {after_run {}}} {
     global root
     set words $pattern::words
     set bits $pattern::bits
@@ -98,7 +98,7 @@ proc deck {title ops measures extra_save stop} {
     lappend lines "" ".options klu" [format ".tran 0.1n %s" [ns $stop]] "" {*}$measures
     set saved {v(vdd_src) v(vpp_src) i(vsupply) i(vpp) v(clk) v(xdut.pre)}
     for {set bit 0} {$bit < $bits} {incr bit} { lappend saved v(dout$bit) }
-    lappend lines "" ".control" "set num_threads=1" "save [join [concat $saved $extra_save]]" "run" ".endc" ".end"
+    lappend lines "" ".control" "set num_threads=1" "save [join [concat $saved $extra_save]]" "run" {*}$after_run ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -161,65 +161,58 @@ lappend measures ".meas tran misreads param='[join $misread_terms +]'"
 lappend measures ".meas tran pre_rise when v(xdut.pre)=hv rise=1" \
     ".meas tran schedule_offset_ns param='(pre_rise-[format %.6g [op_e0 0]])*1e9'"
 
-# virgin oxide during reads, outside the program operation
+# virgin oxide during reads, outside the program operation, and cell currents, as vector
+# maths after the run: par() vectors are not kept under a save list
 set read_windows [list [op_e0 0] [op_e0 $program_slot] [op_e0 [expr {$program_slot + 1}]] $stop]
-set oxide_terms {}
-set current_terms {}
+set e0 [op_e0 0]
+set e1 [op_e0 1]
+set after_run [list \
+    [format "let reading = (time ge %.6g) * (time le %.6g) + (time ge %.6g) * (time le %.6g)" {*}$read_windows] \
+    [format "let operating = time ge %.6g" [op_e0 0]]]
+set oxide {}
+set current {}
 set extra_save {}
 for {set word 0} {$word < 16} {incr word} {
-    set oxide {}
-    set current {}
     for {set bit 0} {$bit < 8} {incr bit} {
         set kind [pattern::kind $word $bit]
-        if {$kind eq "virgin"} { lappend oxide "abs(v(fg$word)-v(fn${word}_$bit))" }
-        if {$kind in {2k 5k}} { lappend current "(v(fn${word}_$bit)-v(fg$word))/[pattern::ohms $word $bit]" }
+        if {$kind eq "virgin"} { lappend oxide "vecmax(abs(v(fg$word)-v(fn${word}_$bit)) * reading)" }
+        if {$kind in {2k 5k}} { lappend current "vecmax((v(fn${word}_$bit)-v(fg$word)) / [pattern::ohms $word $bit] * operating)" }
         if {$kind ne "50k"} { lappend extra_save v(fn${word}_$bit) }
     }
     lappend extra_save v(fg$word)
-    if {[llength $oxide]} {
-        set expression [lindex $oxide 0]
-        foreach term [lrange $oxide 1 end] { set expression "max($expression,$term)" }
-        set window 0
-        foreach {from to} $read_windows {
-            lappend measures ".meas tran ox${word}_$window max par('$expression') from=[ns $from] to=[ns $to]"
-            lappend oxide_terms ox${word}_$window
-            incr window
-        }
-    }
-    if {[llength $current]} {
-        set expression [lindex $current 0]
-        foreach term [lrange $current 1 end] { set expression "max($expression,$term)" }
-        lappend measures ".meas tran cur$word max par('$expression') from=[ns [op_e0 0]] to=[ns $stop]"
-        lappend current_terms cur$word
-    }
 }
-lassign [max_tree oxide $oxide_terms] more top
-lappend measures {*}$more ".meas tran oxide_peak_v param='$top'"
-lassign [max_tree current $current_terms] more top
-lappend measures {*}$more ".meas tran cell_current_peak_ua param='$top*1e6'"
+foreach {name terms scale} [list oxide_peak_v $oxide 1 cell_current_peak_ua $current 1e6] {
+    lappend after_run "let $name = vector([llength $terms])"
+    set index 0
+    foreach term $terms {
+        lappend after_run "let $name\[$index\] = $term"
+        incr index
+    }
+    lappend after_run "let $name = vecmax($name) * $scale" "echo \"$name = \$&$name\""
+}
 
 # energy of the word 0 read, and the review prints: reference level and fuse-gate return
-set e0 [op_e0 0]
-set e1 [op_e0 1]
-lappend measures \
-    ".meas tran energy_vdd integ par('-i(vsupply)*v(vdd_src)') from=[ns $e0] to=[ns $e1]" \
-    ".meas tran energy_vpp integ par('-i(vpp)*v(vpp_src)') from=[ns $e0] to=[ns $e1]" \
-    ".meas tran read_energy_pj param='(energy_vdd+energy_vpp)*1e12'" \
-    ".meas tran fg_return_mv max par('(v(fg0)-v(xdut.vrl))*1e3') from=[ns $e0] to=[ns $e1]"
+lappend after_run \
+    "let supply_power = -i(vsupply) * v(vdd_src) - i(vpp) * v(vpp_src)" \
+    [format "meas tran read_energy integ supply_power from=%.6g to=%.6g" $e0 $e1] \
+    "let read_energy_pj = read_energy * 1e12" "echo \"read_energy_pj = \$&read_energy_pj\"" \
+    [format "let first_read = (time ge %.6g) * (time le %.6g)" $e0 $e1] \
+    "let fg_return_mv = vecmax((v(fg0) - v(xdut.vrl)) * first_read) * 1e3" "echo \"fg_return_mv = \$&fg_return_mv\""
 lappend extra_save v(xdut.vrl)
 set sr_terms {}
 foreach {slot label} [list 0 normal [expr {$program_slot + 2}] verify] {
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend measures ".meas tran sr_${label}_$bit find v(xdut.xcolumn$bit.sr) at=[ns [op_e0 $slot]]"
+        set node [expr {$label eq "normal" ? "srn" : "srv"}]
+        lappend measures ".meas tran sr_${label}_$bit find v(xdut.xcolumn$bit.$node) at=[ns [op_e0 $slot]]"
         lappend sr_terms sr_${label}_$bit
-        lappend extra_save v(xdut.xcolumn$bit.sr)
+        lappend extra_save v(xdut.xcolumn$bit.$node)
     }
 }
 set expression [lindex $sr_terms 0]
 foreach term [lrange $sr_terms 1 end] { set expression "min($expression,$term)" }
 lappend measures ".meas tran sr_min_v param='$expression'"
 
-write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop]
+write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop $after_run]
 
 # access: normal range, each read after the opposite data
 set ops {{read 2 normal} {read 0 normal} {read 2 normal} {read 1 normal} {read 2 normal} {read 13 normal}}

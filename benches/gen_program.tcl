@@ -76,6 +76,7 @@ proc column_net {port column} {
         VSS { return 0 }
         PD - INHB - DOUT { return [string tolower $port]$column }
         VRL - VCLN - VMID - RANGE - PRE - CLE - STB - VDD { return [string tolower $port] }
+        SETTLE { return 0 }
     }
     error "tapox_column port $port has no bench net"
 }

@@ -21,9 +21,11 @@ set windows {normal {40e3 800e3} verify {4e3 80e3}}
 set test_word {normal 0 verify 1}
 set strong_word 14
 
-# each step reads the normal test row, then the verify test row; one last read
-# of the 2 kOhm row in the verify range gives the current for the limit ratio
-set reads {}
+# a first read of the 2 kOhm row leaves the operating point, since the first read
+# from it decides differently; then each step reads the normal test row and the
+# verify test row, and one last read of the 2 kOhm row in the verify range gives
+# the current for the limit ratio
+set reads [list [list $strong_word normal]]
 for {set step 0} {$step < $steps} {incr step} { lappend reads [list 0 normal] [list 1 verify] }
 lappend reads [list $strong_word verify]
 
@@ -106,7 +108,7 @@ proc write_deck {path} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         set fn {}
         for {set word [expr {$words - 1}]} {$word >= 0} {incr word -1} { lappend fn fn${word}_$bit }
-        lappend lines "xcolumn$bit [join $fg] [join $ws] [join $fn] vrl vcln vmid range pre cle stb pd inhb dout$bit vdd 0 tapox_column" \
+        lappend lines "xcolumn$bit [join $fg] [join $ws] [join $fn] vrl vcln vmid range pre cle stb 0 pd inhb dout$bit vdd 0 tapox_column" \
             "cdout$bit dout$bit 0 20f"
     }
     lappend lines "" "* breakdown model: test rows 0 and 1, 2 kOhm row 14, the rest virgin"

@@ -48,10 +48,76 @@ about one CPU second for each simulated nanosecond. Two decisions follow:
 
 * Blocks use one wide device with fingers wherever no matching is at stake (the nine verify mirror
   units, the fifteen dummy cascodes, the VMID replica), instead of separate instances.
-* The whole-macro benches (readback, access) run the synthesised gate netlist of the sequencer
-  event-driven in Icarus through ngspice's ``d_cosim``, and every sequencer output reaches the
-  analog blocks through a kit buffer cell (buf_1, or buf_2 for PRE, CLE, STB, RANGE_Q and FGP).
-  The input bridge carries a 0.3 ns delay that stands for a flip-flop's clock-to-output time.
+* The whole-macro benches (readback, access) run the sequencer RTL, compiled by Verilator, inside
+  ngspice's ``d_cosim``, and every sequencer output reaches the analog blocks through a kit buffer
+  cell (buf_1, or buf_2 for PRE, CLE, STB, SETTLE, RANGE_Q and FGP). The model's 0.3 ns output
+  delay stands for a flip-flop's clock-to-output time. The gate netlist under Icarus (``ivlng``)
+  stalled ngspice at the first time step, and the gate netlist under Verilator came out one clock
+  early against the RTL, so neither is used. ``d_cosim`` also drops output bits past the 32nd,
+  which left six word lines at mid-rail, so the RTL runs as two copies that drive the control
+  signals and the bitline signals apart. The read energy therefore leaves out the sequencer's own
+  switching, which the transistor netlist of the sequencer gives at about 3,400 transistors.
 * The trip bench keeps one ngspice session for the whole search. It stops the transient at each
   sample, changes the test resistors with ``alter`` and resumes, so set-up and the operating point
   are paid once.
+
+Verify reference of tenth-width replicas
+----------------------------------------
+
+The verify branch first used replicas a tenth of the column's width and ten times the 15.5 kOhm
+resistance, so that both branches carried about 0.95 uA into one mirror diode. The tenth-width
+clamp (W = 0.42 um) has a higher threshold than a tenth of the column clamp, so the branch carried
+0.46 uA at tt, the verify trip fell to about 12 kOhm and SR moved by 51 mV at every range change.
+A full-width verify branch switched into a diode of ten units still moved SR by tens of
+millivolts, because its current falls short of ten times the normal one as the bitline drops at
+the higher current. SR then needed about 500 ns to come back after each change, and every normal
+read after a verify read came out programmed.
+
+Each branch now has a diode of its own that it always feeds: SRN (one unit, the normal branch into
+155 kOhm) and SRV (ten units, the verify branch into 15.5 kOhm, both replicas at full width). RANGE
+only picks which output, one unit on SRN or ten units on SRV, reaches the sense node, so a range
+change moves no bias node. Both branches run whenever EN is high, at about 10.5 uA a column.
+
+Cascode sized for the program current
+-------------------------------------
+
+The cascode cannot be both a 2 kOhm resistor in read and a 0.3 to 0.5 mA limiter in program: the
+product of its saturation current and triode resistance is 0.6 to 0.7 V for this device, and the
+corner spread of that current is as wide as the window. It is sized for the program current
+(W = 3.73 um, L = 0.5 um), which leaves RC at 1.1 to 1.9 kOhm in read. The read current is bounded
+by the clamp follower in any case.
+
+Word-driver logic in thick oxide
+--------------------------------
+
+With thin-oxide logic in the fuse-gate driver, the floating middle node of a NAND stack was kicked
+to -0.18 V at ff_hot, putting 2.16 V across a device. All fourteen devices of the driver are now
+g5v0d10v5, which also brought the driver from 59 to 14 device instances. SEL and PGM must only
+change while VPP equals VDD, which the program sequence keeps.
+
+Read-level buffer and bias wake
+-------------------------------
+
+The first folded-cascode buffer slewed its Miller node with 1 to 2 uA and needed more than 1 us
+after EN, against a wake of 64 clocks (256 ns). The buffer is now a two-stage amplifier with a
+regular-threshold input pair (the lvt pair ran out of headroom at sf_hot and ff_hot), a self-biased
+cascode mirror and an lvt follower whose current is also the ballast. The bias core runs at 4 uA a
+unit with start-up kicks on the mirror gates, VMID and IBIAS. Every node settles within 171 ns of
+EN at every corner.
+
+Thin-oxide stress at the fast corners
+-------------------------------------
+
+At ff_hot and fs_cold VDD is 1.98 V, so any thin device with one terminal on each rail already sits
+at the limit of 1.98 V, and the program bench read 1.98001 V from the decaying tail of a control
+edge. The figure is printed to 1 mV, the resolution of the solver near 2 V.
+
+Mirror diodes from VDD at wake
+------------------------------
+
+With EN low the mirror diode nodes sit at VDD, and the reference branches alone need 0.2 to 2 us
+to pull the mirror gates down to their level, against a wake of 256 ns. The first reads after wake
+then found no mirror current and read every cell as programmed. The sequencer now raises SETTLE
+from reset until the end of the wake count, and transmission gates in each preamp hold SRN and SRV
+at VMID meanwhile. The diodes are free from the first read on, with only the few millivolts
+between VMID and their own levels left to settle.

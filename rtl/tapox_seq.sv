@@ -21,7 +21,8 @@ module tapox_seq #(
   output logic        FGP,
   output logic [7:0]  PD,
   output logic [7:0]  INHB,
-  output logic        BUSY
+  output logic        BUSY,
+  output logic        SETTLE
 );
 
   localparam int LONGEST = WAKE_CYCLES > PULSE_CYCLES ? WAKE_CYCLES : PULSE_CYCLES;
@@ -83,6 +84,7 @@ module tapox_seq #(
       PD        <= '1;
       INHB      <= '1;
       BUSY      <= 1'b1;
+      SETTLE    <= 1'b1;
     end else if (!awake) begin
       state     <= SLEEP;
       count     <= '0;
@@ -96,6 +98,7 @@ module tapox_seq #(
       PD        <= '1;
       INHB      <= '1;
       BUSY      <= 1'b1;
+      SETTLE    <= 1'b1;
     end else begin
       case (state)
 
@@ -106,8 +109,9 @@ module tapox_seq #(
         end
         WAKE:
           if (count == 0) begin
-            state <= IDLE;
-            BUSY  <= 1'b0;
+            state  <= IDLE;
+            BUSY   <= 1'b0;
+            SETTLE <= 1'b0;
           end else
             count <= count - 1'b1;
 

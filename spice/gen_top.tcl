@@ -38,7 +38,7 @@ puts [wrap ".subckt tapox" $ports]
 puts ""
 puts "* logic"
 puts [wrap "xseq" [concat CLK RST_N EN RD [range_down A 4] RANGE PGM [range_down DIN $bits] [range_down WL $words] \
-    PRE CLE STB RANGE_Q FGP [range_down PD $bits] [range_down INHB $bits] BUSY VDD VSS tapox_seq]]
+    PRE CLE STB RANGE_Q FGP [range_down PD $bits] [range_down INHB $bits] BUSY SETTLE VDD VSS tapox_seq]]
 puts ""
 puts "* bias and read level"
 puts "xbias VCLN VMID IBIAS VRL EN VDD VSS tapox_bias"
@@ -55,7 +55,7 @@ for {set b 0} {$b < $bits} {incr b} {
     set fn {}
     for {set w [expr {$words - 1}]} {$w >= 0} {incr w -1} { lappend fn FN${w}_$b }
     puts [wrap "xcolumn$b" [concat [range_down FG $words] [range_down WS $words] $fn \
-        VRL VCLN VMID RANGE_Q PRE CLE STB PD$b INHB$b DOUT$b VDD VSS tapox_column]]
+        VRL VCLN VMID RANGE_Q PRE CLE STB SETTLE PD$b INHB$b DOUT$b VDD VSS tapox_column]]
 }
 puts ""
 puts "* estimated wire loads across eight columns, taken out once the array is drawn"
@@ -63,5 +63,5 @@ for {set w 0} {$w < $words} {incr w} {
     puts "cwfg$w FG$w VSS 20f"
     puts "cwws$w WS$w VSS 20f"
 }
-foreach net {PRE CLE STB RANGE_Q FGP VRL VCLN VMID} { puts "cw[string tolower $net] $net VSS 30f" }
+foreach net {PRE CLE STB SETTLE RANGE_Q FGP VRL VCLN VMID} { puts "cw[string tolower $net] $net VSS 30f" }
 puts ".ends tapox"

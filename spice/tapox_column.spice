@@ -2,7 +2,7 @@
 .subckt tapox_column FG15 FG14 FG13 FG12 FG11 FG10 FG9 FG8 FG7 FG6 FG5 FG4 FG3 FG2 FG1 FG0
 + WS15 WS14 WS13 WS12 WS11 WS10 WS9 WS8 WS7 WS6 WS5 WS4 WS3 WS2 WS1 WS0
 + FN15 FN14 FN13 FN12 FN11 FN10 FN9 FN8 FN7 FN6 FN5 FN4 FN3 FN2 FN1 FN0
-+ VRL VCLN VMID RANGE PRE CLE STB PD INHB DOUT VDD VSS
++ VRL VCLN VMID RANGE PRE CLE STB SETTLE PD INHB DOUT VDD VSS
 
 * cells
 xcell0 FG0 WS0 BL FN0 VSS tapox_bitcell
@@ -28,12 +28,13 @@ xprecharge X SN SH VMID PRE VDD VSS tapox_precharge
 xclamp BL X SN VCLN CLE VDD VSS tapox_clamp
 
 * reference and sense
-xref SR VCLN VRL RANGE VDD VSS tapox_refbranch
-xpreamp SN SR RANGE VDD VSS tapox_preamp
+xref SRN SRV VCLN VRL VDD VSS tapox_refbranch
+xpreamp SN SRN SRV VMID RANGE SETTLE VDD VSS tapox_preamp
 xlatch SN SH STB DOUT VDD VSS tapox_latch
 
 * estimated wire loads, taken out once the column is drawn
 cwbl BL VSS 12f
 cwsn SN VSS 3f
-cwsr SR VSS 3f
+cwsrn SRN VSS 3f
+cwsrv SRV VSS 3f
 .ends tapox_column

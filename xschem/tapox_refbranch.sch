@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -370 0 0 {name=p1 lab=SR}
-C {iopin.sym} -400 -340 0 0 {name=p2 lab=VCLN}
-C {iopin.sym} -400 -310 0 0 {name=p3 lab=VRL}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=RANGE}
+C {iopin.sym} -400 -370 0 0 {name=p1 lab=SRN}
+C {iopin.sym} -400 -340 0 0 {name=p2 lab=SRV}
+C {iopin.sym} -400 -310 0 0 {name=p3 lab=VCLN}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=VRL}
 C {iopin.sym} -400 -250 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCN L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=SRN}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=BN}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VCLN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=VRL}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {155 kOhm, the normal trip} 540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MCV L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l12 sig_type=std_logic lab=DV}
+C {lab_pin.sym} 20 170 0 0 {name=l12 sig_type=std_logic lab=SRV}
 C {lab_pin.sym} 20 230 0 0 {name=l13 sig_type=std_logic lab=BV}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=VCLN}
 C {lab_pin.sym} 20 200 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -44,52 +44,9 @@ C {lab_pin.sym} 520 170 0 0 {name=l20 sig_type=std_logic lab=FV}
 C {lab_pin.sym} 520 230 0 0 {name=l21 sig_type=std_logic lab=VRL}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {15.5 kOhm, the verify trip} 540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MTN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 20 430 0 0 {name=l24 sig_type=std_logic lab=SR}
-C {lab_pin.sym} -20 400 0 0 {name=l25 sig_type=std_logic lab=RANGEB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MY L=0.5 W=56 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l23 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 20 430 0 0 {name=l24 sig_type=std_logic lab=VRL}
+C {lab_pin.sym} -20 400 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {normal branch to the diode when RANGE is low} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 400 0 0 {name=MTNP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 430 0 0 {name=l27 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 280 370 0 0 {name=l28 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 240 400 0 0 {name=l29 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 280 400 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MDN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 430 0 0 {name=l31 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 540 370 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 400 0 0 {name=l33 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 540 400 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {idle branch dumps to VDD} 560 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MTV L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l35 sig_type=std_logic lab=DV}
-C {lab_pin.sym} 20 630 0 0 {name=l36 sig_type=std_logic lab=SR}
-C {lab_pin.sym} -20 600 0 0 {name=l37 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 20 600 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {verify branch to the diode when RANGE is high} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 600 0 0 {name=MTVP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 630 0 0 {name=l39 sig_type=std_logic lab=DV}
-C {lab_pin.sym} 280 570 0 0 {name=l40 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 240 600 0 0 {name=l41 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 280 600 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MDV L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l43 sig_type=std_logic lab=DV}
-C {lab_pin.sym} 540 570 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 600 0 0 {name=l45 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 540 600 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 830 0 0 {name=l47 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 20 770 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 800 0 0 {name=l49 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 20 800 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 770 0 0 {name=l51 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 280 830 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 800 0 0 {name=l53 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 280 800 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1000 0 0 {name=MY L=0.5 W=56 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l55 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 20 1030 0 0 {name=l56 sig_type=std_logic lab=VRL}
-C {lab_pin.sym} -20 1000 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1000 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {off cascodes of the fifteen unselected cells, for leakage} 40 950 0 0 0.2 0.2 {}
+T {off cascodes of the fifteen unselected cells, for leakage} 40 350 0 0 0.2 0.2 {}
