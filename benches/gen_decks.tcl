@@ -98,7 +98,8 @@ proc deck {title ops measures extra_save stop {after_run {}}} {
     lappend lines "" ".options klu" [format ".tran 0.1n %s" [ns $stop]] "" {*}$measures
     set saved {v(vdd_src) v(vpp_src) i(vsupply) i(vpp) v(clk) v(xdut.pre)}
     for {set bit 0} {$bit < $bits} {incr bit} { lappend saved v(dout$bit) }
-    lappend lines "" ".control" "set num_threads=1" "save [join [concat $saved $extra_save]]" "run" {*}$after_run ".endc" ".end"
+    # quit ends the batch run here, which would otherwise simulate the .tran card a second time
+    lappend lines "" ".control" "set num_threads=1" "save [join [concat $saved $extra_save]]" "run" {*}$after_run "quit" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -266,9 +266,7 @@ foreach pair $pairs {
     incr index
 }
 lappend lines "" "set labels = ( [join $labels] )" \
-    "* rounded to 1 mV, the solver's resolution near 2 V: a device between the rails sits at VDD," \
-    "* which equals the limit at 1.98 V, and microvolt tails of the drive edges decide nothing" \
-    "let thin_stress_v = floor(vecmax(pairs) * 1000 + 0.5) / 1000" \
+    "let thin_stress_v = vecmax(pairs)" \
     "let index = 0" \
     "foreach label \$labels" \
     "  if pairs\[index\] eq vecmax(pairs)" \
@@ -281,7 +279,7 @@ lappend lines "" "set labels = ( [join $labels] )" \
     "  let thin_stress_v = 99" \
     "end" \
     "echo \"thin_stress_v = \$&thin_stress_v\"" \
-    ".endc" ".end"
+    "* quit ends the batch run here, which would otherwise simulate the .tran card a second time" "quit" ".endc" ".end"
 
 set handle [open [file join $root benches program.sp] w]
 puts $handle [join $lines \n]

@@ -3,16 +3,20 @@ tapox preamp input-referred offset, normal range
 
 vsupply vdd 0 {vdd}
 vrange range 0 0
-iref sr 0 0.95u
-xdut sn sr range vdd 0 tapox_preamp
+vsettle settle 0 0
+iref srn 0 0.95u
+iverify srv 0 9.5u
+* VMID only reaches SRN while SETTLE is high, which it is not here
+vmid vmid 0 {vdd/2}
+xdut sn srn srv vmid range settle vdd 0 tapox_preamp
 * bench fixture: the output is held at the diode level, so both sides see the same drain voltage
-ehold hold 0 sr 0 1
+ehold hold 0 srn 0 1
 vmeter hold sn 0
 
 .control
 set num_threads=1
 dc iref 0.95u 0.9595u 0.0095u
-let gm = (0.0095e-6) / (v(sr)[0] - v(sr)[1])
+let gm = (0.0095e-6) / (v(srn)[0] - v(srn)[1])
 let gm_us = gm * 1e6
 let ratio_error_pct = (-i(vmeter)[0] / 0.95e-6 - 1) * 100
 let offset_mv = (-i(vmeter)[0] - 0.95e-6) / gm * 1000

@@ -109,8 +109,10 @@ Thin-oxide stress at the fast corners
 -------------------------------------
 
 At ff_hot and fs_cold VDD is 1.98 V, so any thin device with one terminal on each rail already sits
-at the limit of 1.98 V, and the program bench read 1.98001 V from the decaying tail of a control
-edge. The figure is printed to 1 mV, the resolution of the solver near 2 V.
+at the limit of 1.98 V. The program bench reads 1.981 V at ff_hot: during the VPP edge the column
+supply, fed through 0.5 Ohm, rises by about 1 mV, and the idle verify output of the preamp (parked
+at VDD) follows it. The row stays open. On-chip decoupling of VDD next to the columns is the fix
+still to be made.
 
 Mirror diodes from VDD at wake
 ------------------------------

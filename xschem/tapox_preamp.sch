@@ -58,48 +58,59 @@ C {lab_pin.sym} 800 430 0 0 {name=l29 sig_type=std_logic lab=XV}
 C {lab_pin.sym} 800 370 0 0 {name=l30 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 760 400 0 0 {name=l31 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 800 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=RANGEB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 570 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l35 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} -20 600 0 0 {name=l35 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 20 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 570 0 0 {name=l37 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 280 630 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {idle output parked at VDD, not left floating} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MHV L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 630 0 0 {name=l37 sig_type=std_logic lab=XV}
+C {lab_pin.sym} 280 570 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 600 0 0 {name=l39 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 280 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MWN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l41 sig_type=std_logic lab=SRN}
-C {lab_pin.sym} 20 830 0 0 {name=l42 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 20 800 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {both diodes start at VMID after wake: alone they need 0.2 to 0.5 us to fall from VDD} 40 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 800 0 0 {name=MWP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 830 0 0 {name=l45 sig_type=std_logic lab=SRN}
-C {lab_pin.sym} 280 770 0 0 {name=l46 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 240 800 0 0 {name=l47 sig_type=std_logic lab=SETTLEB}
-C {lab_pin.sym} 280 800 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MWVN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 770 0 0 {name=l49 sig_type=std_logic lab=SRV}
-C {lab_pin.sym} 540 830 0 0 {name=l50 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 500 800 0 0 {name=l51 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 540 800 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 800 0 0 {name=MWVP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 830 0 0 {name=l53 sig_type=std_logic lab=SRV}
-C {lab_pin.sym} 800 770 0 0 {name=l54 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 760 800 0 0 {name=l55 sig_type=std_logic lab=SETTLEB}
-C {lab_pin.sym} 800 800 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MWIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 0 {name=l57 sig_type=std_logic lab=SETTLEB}
-C {lab_pin.sym} 1060 770 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 800 0 0 {name=l59 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 1060 800 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MWIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 0 {name=l61 sig_type=std_logic lab=SETTLEB}
-C {lab_pin.sym} 1320 830 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 800 0 0 {name=l63 sig_type=std_logic lab=SETTLE}
-C {lab_pin.sym} 1320 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CI model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l65 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 0 1030 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {integrating capacitor, about 32 fF} 20 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 600 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 830 0 0 {name=l41 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 20 770 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 20 800 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l45 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 280 830 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 800 0 0 {name=l47 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 280 800 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MWN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l49 sig_type=std_logic lab=SRN}
+C {lab_pin.sym} 20 1030 0 0 {name=l50 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} -20 1000 0 0 {name=l51 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 20 1000 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {both diodes start at VMID after wake: alone they need 0.2 to 0.5 us to fall from VDD} 40 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1000 0 0 {name=MWP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 1030 0 0 {name=l53 sig_type=std_logic lab=SRN}
+C {lab_pin.sym} 280 970 0 0 {name=l54 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 240 1000 0 0 {name=l55 sig_type=std_logic lab=SETTLEB}
+C {lab_pin.sym} 280 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MWVN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 970 0 0 {name=l57 sig_type=std_logic lab=SRV}
+C {lab_pin.sym} 540 1030 0 0 {name=l58 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 500 1000 0 0 {name=l59 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 540 1000 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1000 0 0 {name=MWVP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 1030 0 0 {name=l61 sig_type=std_logic lab=SRV}
+C {lab_pin.sym} 800 970 0 0 {name=l62 sig_type=std_logic lab=VMID}
+C {lab_pin.sym} 760 1000 0 0 {name=l63 sig_type=std_logic lab=SETTLEB}
+C {lab_pin.sym} 800 1000 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MWIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 0 {name=l65 sig_type=std_logic lab=SETTLEB}
+C {lab_pin.sym} 1060 970 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1000 0 0 {name=l67 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 1060 1000 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MWIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 0 {name=l69 sig_type=std_logic lab=SETTLEB}
+C {lab_pin.sym} 1320 1030 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 1000 0 0 {name=l71 sig_type=std_logic lab=SETTLE}
+C {lab_pin.sym} 1320 1000 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CI model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l73 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 0 1230 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {integrating capacitor, about 32 fF} 20 1150 0 0 0.2 0.2 {}
