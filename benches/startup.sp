@@ -3,16 +3,16 @@ bias and read-level buffer start-up
 .include ../build/spice/tapox_rlbuf.spice
 
 * eight columns lumped: normal references with their mirror diodes, verify references (full width,
-* 15.5 kOhm) into VDD in place of their own diodes,
+* 20.1 kOhm) into VDD in place of their own diodes,
 * idle bitline clamps, sense nodes on VMID and fuse-gate lines on VRL
 .subckt columns vcln vmid vrl sr bn vdd vss
 xdiode sr sr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0073 nrs=0.0073
 xclampn sr vcln bn vss sky130_fd_pr__nfet_01v8 L=1 W=33.6 nf=8 ad=4.87 as=6.09 pd=35.92 ps=44.9 nrd=0.0086 nrs=0.0086
 xcascn bn vdd fn vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=33.6 nf=8 ad=4.87 as=6.09 pd=35.92 ps=44.9 nrd=0.0086 nrs=0.0086
-xresn fn vrl vss sky130_fd_pr__res_high_po W=5.52 L=328
+xresn fn vrl vss sky130_fd_pr__res_high_po W=5.52 L=425
 xclampv vdd vcln bv vss sky130_fd_pr__nfet_01v8 L=1 W=33.6 nf=8 ad=4.87 as=6.09 pd=35.92 ps=44.9 nrd=0.0086 nrs=0.0086
 xcascv bv vdd fv vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=29.84 nf=8 ad=4.33 as=5.41 pd=32.16 ps=40.2 nrd=0.0097 nrs=0.0097
-xresv fv vrl vss sky130_fd_pr__res_high_po W=11.28 L=65
+xresv fv vrl vss sky130_fd_pr__res_high_po W=11.28 L=85.2
 xclamp bl vcln bl vss sky130_fd_pr__nfet_01v8 L=1 W=33.6 nf=8 ad=4.87 as=6.09 pd=35.92 ps=44.9 nrd=0.0086 nrs=0.0086
 cbl bl vss 1.6p
 rbl bl vss 100meg

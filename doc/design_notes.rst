@@ -123,3 +123,15 @@ then found no mirror current and read every cell as programmed. The sequencer no
 from reset until the end of the wake count, and transmission gates in each preamp hold SRN and SRV
 at VMID meanwhile. The diodes are free from the first read on, with only the few millivolts
 between VMID and their own levels left to settle.
+
+Trip below the reference resistor
+---------------------------------
+
+With 155 kOhm and 15.5 kOhm references the column tripped at about 0.82 of the reference at tt
+(126.7 kOhm and 12.67 kOhm), 94.5 kOhm at ff_hot and 84.1 kOhm in the worst of 20 mismatch seeds,
+against the lower limit of 80 kOhm. The cell and its replica share VCLN, VRL and the clamp
+geometry, but the cell's bitline is still settling when the clamp takes over, and the sense node
+starts from the level it holds at the end of reset, so the cell draws a little more charge than its
+static current. Both references were raised by 1.3 (201 kOhm and 20.1 kOhm), which puts the
+geometric mean of the corner extremes on the window centres. The VMID replica resistor follows the
+normal reference.

@@ -25,8 +25,9 @@ changed, and the bench or run that covers it. A second reading of the plan added
      - high
      - A pfet_01v8 mirror leaves SR below the clamp headroom at ss and -40 C, and the latch inputs
        below the threshold of its pair.
-     - Mirror and VMID replica in pfet_01v8_lvt, latch pair in nfet_01v8_lvt, VBL at 0.25 V, equal
-       reference current in both ranges.
+     - Mirror and VMID replica in pfet_01v8_lvt, latch pair in nfet_01v8_lvt, VBL at 0.25 V. Each
+       range has its own always-running diode (SRN, SRV) at the same current density, so a range
+       change moves no bias node.
      - readback (sr_min_v), access at 1.62 V
    * - R3
      - high
@@ -52,8 +53,8 @@ changed, and the bench or run that covers it. A second reading of the plan added
    * - R6
      - medium
      - Equalising SN with SR dumps charge on the slow SR node.
-     - SR is never switched. SN is reset to VMID and its start level is held on SH, which the latch
-       compares against.
+     - The mirror diodes are never switched during reads (only held at VMID during the wake). SN
+       is reset to VMID and its start level is held on SH, which the latch compares against.
      - trip (every corner and sample)
    * - R7
      - medium
