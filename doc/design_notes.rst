@@ -135,3 +135,13 @@ starts from the level it holds at the end of reset, so the cell draws a little m
 static current. Both references were raised by 1.3 (201 kOhm and 20.1 kOhm), which puts the
 geometric mean of the corner extremes on the window centres. The VMID replica resistor follows the
 normal reference.
+
+Normal-range trip spread over mismatch
+--------------------------------------
+
+Over 20 seeds at tt the normal trip of single columns spans 99 to 268 kOhm, against 13 to 20 kOhm
+in the verify range. At the normal trip the cell current is about 0.75 uA, so the sense node moves
+only a few millivolts for a 10 % change of resistance, and the StrongARM offset and the mirror
+mismatch (2.8 mV sigma of the preamp alone) weigh about ten times more than in the verify range.
+The row passes, with 19 % margin at the low end. A larger mirror unit, a longer sense window or a
+latch with an offset-cancelling preamplifier would narrow it.

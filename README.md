@@ -31,26 +31,33 @@ with its own level at the start of sensing (SH).
 ## Results
 
 Every figure below is from the schematic (leaf netlists from xschem, junction areas on every
-device, estimated wire loads in the column and macro netlists), simulated with ngspice through
-`signoff sim signoff/tapox.toml BENCH --corner C --samples 0` on 2026-12-19. Nothing is drawn or
-extracted yet, and no figure comes from a model. CI prints the figures of its own run.
+device, estimated wire loads in the column and macro netlists), simulated with ngspice by
+`signoff run signoff/tapox.toml` in a fresh clone (the CI job) on 2026-12-19. Nothing is drawn or
+extracted yet, and no figure comes from a model.
 
-| specification row | limit | figure | corners run |
+| specification row (bench) | limit | figure | run |
 |---|---|---|---|
-| pattern read back in both ranges (readback, misreads) | 0 | 0 at tt, ss_cold, ff_hot, sf_hot and fs_cold | all five |
-| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 21.4 ns at tt, 21.9 ns at ss_cold; the row asks for the drawn column, which does not exist yet | tt, ss_cold |
-| normal trip resistance (trip) | 80 to 300 kOhm | 129.7 at tt, 152.7 at ss_cold, 99.1 at ff_hot | tt, ss_cold, ff_hot |
-| verify trip resistance (trip) | 8 to 30 kOhm | 12.97 at tt, 15.45 at ss_cold, 10.63 at ff_hot | tt, ss_cold, ff_hot |
-| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.92 at tt, 1.99 at ss_cold, 1.78 at ff_hot | tt, ss_cold, ff_hot |
-| peak read current of a cell (readback) | 60 uA | 14.4 (ss_cold) to 30.6 (fs_cold) | all five |
-| virgin oxide during reads (readback) | 1.2 V | 0.47 (sf_hot) to 0.62 V (fs_cold) | all five |
-| thin-oxide stress under the program pulse (program) | 1.98 V | 1.981 V at ff_hot, missed: see signoff/pending | ff_hot |
-| read energy of a word of 2 kOhm cells (readback) | 90 pJ | 21.4 pJ at tt, without the sequencer's own switching, which a transistor run of the sequencer puts at 13.2 pJ a read cycle | tt |
-| read-level buffer phase margin (stability) | 45 degrees | 56.3 at tt (light load); 54.3 to 59.4 over the five corners | all five |
-| bias and buffer start-up (startup) | started | 1 | tt, ss_cold |
-| preamp offset sigma, 20 seeds (offset) | stretch 2 mV | 2.82 mV, missed | tt |
+| pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | 5 corners |
+| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 21.2 to 21.9 ns; the row asks for the drawn column, which does not exist yet | 5 corners at 1.62 V |
+| normal trip resistance (trip) | 80 to 300 kOhm | 116.7 (ff_hot) to 177.8 (ss_cold), 161.9 at tt | 5 corners |
+| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | worst column of each seed 99.1 to 267.9 | tt, 20 seeds |
+| verify trip resistance (trip) | 8 to 30 kOhm | 13.59 (ff_hot) to 19.99 (ss_cold), 16.77 at tt | 5 corners |
+| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | worst column of each seed 12.97 to 20.47 | tt, 20 seeds |
+| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.86 to 2.32 | 5 corners, 20 seeds |
+| peak read current of a cell (readback) | 60 uA | 14.3 (ss_cold) to 30.6 (fs_cold) | 5 corners |
+| virgin oxide during reads (readback) | 1.2 V | 0.47 (sf_hot) to 0.62 V (fs_cold) | 5 corners |
+| thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 to 1.80 V at the 1.62 V and 1.8 V corners; 1.9805 V at ff_hot and 1.9807 V at fs_cold, missed | 5 corners at VPP 5.25 V |
+| read energy of a word of 2 kOhm cells (readback) | 90 pJ | 20.3 pJ at tt, without the sequencer's own switching (see below) | tt |
+| read-level buffer phase margin (stability) | 45 degrees | 53.4 (fs_cold) to 58.4 (ff_hot), worst of three loads | 5 corners |
+| bias and buffer start-up (startup) | started | 1 at every corner | 5 corners |
+| preamp offset sigma (offset) | stretch 2 mV | 2.82 mV, missed | tt, 20 seeds |
 
-The readback also prints the lowest mirror-diode level (0.82 V at ss_cold against a clamp drain
+The read energy leaves out the sequencer's own switching, because the whole-macro benches run the
+sequencer as RTL (see Simulation notes). A separate transistor-level run of the synthesised
+sequencer (3,433 transistors, tt, 1.8 V) drew 13.2 pJ over one read cycle and 10.8 pJ over an idle
+one, so a read costs about 34 pJ in all. That run is not part of CI.
+
+The readback also prints the lowest mirror-diode level (0.84 V at ss_cold against a clamp drain
 need of about 0.35 V) and the fuse-gate rise above VRL during the first read (6 to 11 mV).
 
 The read sequence of the macro, at a 4 ns clock, is precharge for three clocks with the word line
@@ -100,5 +107,5 @@ off in those benches. doc/design_notes.rst gives the reasons and what they leave
 | program | about 1 min |
 | stability, startup, offset | under 10 s each |
 
-CI runs every row at every corner, with 20 seeds for the mismatch rows, in about 3 CPU hours
-spread over the machine's cores.
+CI runs every row at every corner, with 20 seeds for the mismatch rows; on 8 cores the signoff
+run took 17 minutes.
