@@ -39,10 +39,10 @@ decks: spice/tapox.spice benches/readback.sp benches/access.sp benches/seq_cosim
 benches/seq_cosim.spice: benches/gen_cosim.tcl
 	tclsh benches/gen_cosim.tcl
 
-benches/program.sp: benches/gen_program.tcl spice/tapox_column.spice $(NETLISTS)
+benches/program.sp: benches/gen_program.tcl scripts/netlist.tcl spice/tapox_column.spice $(NETLISTS)
 	tclsh benches/gen_program.tcl
 
-spice/tapox.spice: spice/gen_top.tcl
+spice/tapox.spice: spice/gen_top.tcl scripts/netlist.tcl
 	tclsh spice/gen_top.tcl > $@
 
 benches/readback.sp benches/access.sp: benches/gen_decks.tcl scripts/pattern.tcl

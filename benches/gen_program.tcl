@@ -2,6 +2,7 @@
 # writes benches/program.sp from the column and leaf netlists: tclsh benches/gen_program.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts netlist.tcl]
 
 set words 16
 set bits 8
@@ -95,20 +96,6 @@ proc difference {first second} {
     if {$second eq "0"} { return "abs(v($first))" }
     if {$first eq "0"} { return "abs(v($second))" }
     return "abs(v($first)-v($second))"
-}
-
-proc wrap {head items} {
-    set lines {}
-    set line $head
-    foreach item $items {
-        if {[string length $line] + [string length $item] > 110} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " " $item
-    }
-    lappend lines $line
-    return [join $lines \n]
 }
 
 # logic pin through 100 Ohm, changes as {edge level}

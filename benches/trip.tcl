@@ -21,10 +21,9 @@ set windows {normal {40e3 800e3} verify {4e3 80e3}}
 set test_word {normal 0 verify 1}
 set strong_word 14
 
-# a first read of the 2 kOhm row leaves the operating point, since the first read
-# from it decides differently; then each step reads the normal test row and the
-# verify test row, and one last read of the 2 kOhm row in the verify range gives
-# the current for the limit ratio
+# a first read of the 2 kOhm row, so that every test read follows a read as in use;
+# then each step reads the normal test row and the verify test row, and one last
+# read of the 2 kOhm row in the verify range gives the current for the limit ratio
 set reads [list [list $strong_word normal]]
 for {set step 0} {$step < $steps} {incr step} { lappend reads [list 0 normal] [list 1 verify] }
 lappend reads [list $strong_word verify]

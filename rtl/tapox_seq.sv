@@ -68,38 +68,31 @@ module tapox_seq #(
     else
       en_sync <= {en_sync[0], EN};
 
+  // state and outputs while in reset or while EN is low
+  task automatic rest();
+    state     <= SLEEP;
+    count     <= '0;
+    remaining <= '0;
+    WL        <= '0;
+    PRE       <= 1'b0;
+    CLE       <= 1'b0;
+    STB       <= 1'b0;
+    RANGE_Q   <= 1'b0;
+    FGP       <= 1'b0;
+    PD        <= '1;
+    INHB      <= '1;
+    BUSY      <= 1'b1;
+    SETTLE    <= 1'b1;
+  endtask
+
   // Reset is released asynchronously. This is safe because the two edges after
   // release still see awake low, so every sequencer flop reloads its reset value.
   always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      state     <= SLEEP;
-      count     <= '0;
-      remaining <= '0;
-      WL        <= '0;
-      PRE       <= 1'b0;
-      CLE       <= 1'b0;
-      STB       <= 1'b0;
-      RANGE_Q   <= 1'b0;
-      FGP       <= 1'b0;
-      PD        <= '1;
-      INHB      <= '1;
-      BUSY      <= 1'b1;
-      SETTLE    <= 1'b1;
-    end else if (!awake) begin
-      state     <= SLEEP;
-      count     <= '0;
-      remaining <= '0;
-      WL        <= '0;
-      PRE       <= 1'b0;
-      CLE       <= 1'b0;
-      STB       <= 1'b0;
-      RANGE_Q   <= 1'b0;
-      FGP       <= 1'b0;
-      PD        <= '1;
-      INHB      <= '1;
-      BUSY      <= 1'b1;
-      SETTLE    <= 1'b1;
-    end else begin
+    if (!RST_N)
+      rest();
+    else if (!awake)
+      rest();
+    else begin
       case (state)
 
         // wake-up delay

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # writes spice/tapox.spice: tclsh spice/gen_top.tcl > spice/tapox.spice
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts netlist.tcl]
+
 set words 16
 set bits 8
 
@@ -8,20 +10,6 @@ proc range_down {prefix count {suffix ""}} {
     set names {}
     for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} { lappend names $prefix$i$suffix }
     return $names
-}
-
-proc wrap {head items} {
-    set lines {}
-    set line $head
-    foreach item $items {
-        if {[string length $line] + [string length $item] > 110} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " " $item
-    }
-    lappend lines $line
-    return [join $lines \n]
 }
 
 set fn_ports {}
