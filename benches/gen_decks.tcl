@@ -10,10 +10,10 @@ set reset_release 9e-9
 set enable_rise 13e-9
 # two synchroniser edges, one into the wake count, 64 wake cycles, one into idle
 set first_read_edge 70
-set read_cycles 8
-set sample_delay 26e-9
+set read_cycles 9
+set sample_delay 30e-9
 set precharge_cycles 3
-set sense_cycles 2
+set sense_cycles 3
 
 proc ns {seconds} { return [format %.6g [expr {$seconds * 1e9}]]n }
 

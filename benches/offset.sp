@@ -4,11 +4,12 @@ tapox preamp input-referred offset, normal range
 vsupply vdd 0 {vdd}
 vrange range 0 0
 vsettle settle 0 0
+vcle cle 0 {vdd}
 iref srn 0 0.95u
 iverify srv 0 9.5u
-* VMID only reaches SRN while SETTLE is high, which it is not here
-vmid vmid 0 {vdd/2}
-xdut sn srn srv vmid range settle vdd 0 tapox_preamp
+* bench fixture: VMID, which gates the output catches, sits at the diode level as in the column
+evmid vmid 0 srn 0 1
+xdut sn srn srv vmid range cle settle vdd 0 tapox_preamp
 * bench fixture: the output is held at the diode level, so both sides see the same drain voltage
 ehold hold 0 srn 0 1
 vmeter hold sn 0

@@ -14,7 +14,7 @@ set bits 8
 set words 16
 set clock 4e-9
 set precharge_cycles 3
-set sense_cycles 2
+set sense_cycles 3
 set read_time [expr {($precharge_cycles + $sense_cycles + 3) * $clock}]
 set first_edge 4e-9
 set windows {normal {40e3 800e3} verify {4e3 80e3}}

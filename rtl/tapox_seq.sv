@@ -1,7 +1,7 @@
 module tapox_seq #(
   parameter int WAKE_CYCLES      = 64,
   parameter int PRE_CYCLES       = 3,
-  parameter int SENSE_CYCLES     = 2,
+  parameter int SENSE_CYCLES     = 3,
   parameter int PULSE_CYCLES     = 250,
   parameter int DISCHARGE_CYCLES = 4
 ) (

@@ -24,13 +24,13 @@ xcell15 FG15 WS15 BL FN15 VSS tapox_bitcell
 
 * bitline side
 xprog BL PD INHB VDD VSS tapox_prog
-xprecharge X SN SH VMID PRE VDD VSS tapox_precharge
+xprecharge X SN SH VMID PRE AZ VDD VSS tapox_precharge
 xclamp BL X SN VCLN CLE VDD VSS tapox_clamp
 
 * reference and sense
 xref SRN SRV VCLN VRL VDD VSS tapox_refbranch
-xpreamp SN SRN SRV VMID RANGE SETTLE VDD VSS tapox_preamp
-xlatch SN SH STB DOUT VDD VSS tapox_latch
+xpreamp SN SRN SRV VMID RANGE CLE SETTLE VDD VSS tapox_preamp
+xlatch SN SH SRN STB AZ VMID DOUT VDD VSS tapox_latch
 
 * estimated wire loads, taken out once the column is drawn
 cwbl BL VSS 12f

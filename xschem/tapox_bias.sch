@@ -120,18 +120,18 @@ C {lab_pin.sym} 20 750 0 1 {name=l69 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} -20 720 0 0 {name=l70 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 20 690 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 720 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {64 preamp diodes (5/5) at the reference current} 40 670 0 0 0.2 0.2 {}
+T {64 preamp diodes of W/L 1 at the reference current} 40 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 720 0 0 {name=MNM L=1 W=268.8 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 690 0 1 {name=l73 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 420 720 0 0 {name=l74 sig_type=std_logic lab=VCLN}
 C {lab_pin.sym} 460 750 0 1 {name=l75 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 460 720 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {64 normal-reference clamps on VCLN} 480 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 880 720 0 0 {name=RM W=5.73 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 720 0 0 {name=RM W=5.73 L=41.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 690 0 0 {name=l77 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 880 750 0 0 {name=l78 sig_type=std_logic lab=VRL}
 C {lab_pin.sym} 860 720 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {201k/64 to VRL like the normal reference resistor} 920 670 0 0 0.2 0.2 {}
+T {155k/64 to VRL like the normal reference resistor} 920 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 720 0 0 {name=CVM model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1320 690 0 0 {name=l80 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1320 750 0 0 {name=l81 sig_type=std_logic lab=VDD}
