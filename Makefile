@@ -5,9 +5,9 @@ SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq cosim decks readback test unit signoff clean
+.PHONY: all netlist seq cosim decks layout readback test unit signoff clean
 
-all: netlist seq cosim decks
+all: netlist seq cosim decks layout
 
 netlist: $(NETLISTS)
 
@@ -47,6 +47,15 @@ spice/tapox.spice: spice/gen_top.tcl scripts/netlist.tcl
 
 benches/readback.sp benches/access.sp: benches/gen_decks.tcl scripts/pattern.tcl
 	tclsh benches/gen_decks.tcl
+
+# the column layout, written from scratch into build/mag and build/gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tapox_column.tcl > build/layout.log 2>&1 < /dev/null || { tail -20 build/layout.log; exit 1; }
+	@grep '^drc ' build/layout.log
+	@! grep -q 'layout failed' build/layout.log
 
 readback: all
 	tclsh scripts/readback.tcl

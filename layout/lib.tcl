@@ -1,0 +1,254 @@
+# geometry helpers for the column script, coordinates in um
+
+proc iu {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc um {internal} {
+    return [expr {$internal / 200.0}]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# horizontal or vertical segment of the given width, ends extended by half the width
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+}
+
+# path through a list of points
+proc path {layer width args} {
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        wire $layer $width $x1 $y1 $x2 $y2
+    }
+}
+
+# contacts and vias, centred on the point
+
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc pin {name layer x y} {
+    set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name center $layer
+    port make
+}
+
+# a cell file as a dictionary of layer to rectangles, in internal units
+proc read_mag {path} {
+    set layers [dict create]
+    set layer ""
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} {
+            dict set layers FIXED_BBOX [list $bbox]
+        }
+    }
+    close $file
+    return $layers
+}
+
+proc overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
+}
+
+# Place a kit device with its centre at (x, y) and record its terminals:
+#   dev(NAME,sd)    source and drain contact columns, left to right, as {x y1 y2}
+#   dev(NAME,gate)  gate contacts as {x y}
+#   dev(NAME,tap)   guard ring contact segments as {x1 y1 x2 y2}
+#   dev(NAME,res)   resistor end contacts as {x1 y1 x2 y2}
+#   dev(NAME,ring)  outer edge of the guard ring diffusion {x1 y1 x2 y2}
+proc device {name generator x y args} {
+    global dev
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    set def [instance list celldef $name]
+    writeall force $def
+    set layers [read_mag $def.mag]
+    lassign [lindex [dict get $layers FIXED_BBOX] 0] fx1 fy1 fx2 fy2
+    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
+    select cell $name
+    lassign [box values] bx1 by1
+    set ox [expr {$ax1 - $fx1}]
+    set oy [expr {$ay1 - $fy1}]
+    set dx [expr {[iu $x] - $ox}]
+    set dy [expr {[iu $y] - $oy}]
+    move to [expr {$bx1 + $dx}] [expr {$by1 + $dy}]
+    select clear
+    set ox [iu $x]
+    set oy [iu $y]
+
+    set polycont {}
+    if {[dict exists $layers polycont]} { set polycont [dict get $layers polycont] }
+    set sd {}
+    set gate {}
+    if {[dict exists $layers viali]} {
+        foreach r [dict get $layers viali] {
+            lassign $r x1 y1 x2 y2
+            set isgate 0
+            foreach p $polycont { if {[overlaps $r $p]} { set isgate 1 } }
+            if {$isgate} {
+                lappend gate [list [um [expr {$ox + ($x1 + $x2) / 2.0}]] [um [expr {$oy + ($y1 + $y2) / 2.0}]]]
+            } else {
+                lappend sd [list [um [expr {$ox + ($x1 + $x2) / 2.0}]] [um [expr {$oy + $y1}]] [um [expr {$oy + $y2}]]]
+            }
+        }
+    }
+    set dev($name,sd) [lsort -real -index 0 $sd]
+    set dev($name,gate) [lsort -real -index 0 $gate]
+
+    set tap {}
+    set ring {}
+    foreach layer {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont} {
+        if {![dict exists $layers $layer]} continue
+        foreach r [dict get $layers $layer] {
+            lassign $r x1 y1 x2 y2
+            lappend tap [list [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]] [um [expr {$ox + $x2}]] [um [expr {$oy + $y2}]]]
+        }
+    }
+    foreach layer {psubdiff nsubdiff mvpsubdiff mvnsubdiff} {
+        if {![dict exists $layers $layer]} continue
+        foreach r [dict get $layers $layer] {
+            lassign $r x1 y1 x2 y2
+            if {$ring eq ""} { set ring [list $x1 $y1 $x2 $y2] }
+            lassign $ring rx1 ry1 rx2 ry2
+            set ring [list [expr {min($rx1, $x1)}] [expr {min($ry1, $y1)}] [expr {max($rx2, $x2)}] [expr {max($ry2, $y2)}]]
+        }
+    }
+    if {$ring ne ""} {
+        lassign $ring x1 y1 x2 y2
+        set ring [list [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]] [um [expr {$ox + $x2}]] [um [expr {$oy + $y2}]]]
+    }
+    set dev($name,tap) $tap
+    set dev($name,ring) $ring
+
+    set res {}
+    if {[dict exists $layers xpolycontact]} {
+        foreach r [dict get $layers xpolycontact] {
+            lassign $r x1 y1 x2 y2
+            lappend res [list [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]] [um [expr {$ox + $x2}]] [um [expr {$oy + $y2}]]]
+        }
+    }
+    set dev($name,res) [lsort -real -index 0 $res]
+    set dev($name,center) [list $x $y]
+}
+
+# terminal accessors
+
+proc sd_x {name i} {
+    global dev
+    return [lindex $dev($name,sd) $i 0]
+}
+
+proc gates {name side} {
+    global dev
+    lassign $dev($name,center) cx cy
+    set result {}
+    foreach g $dev($name,gate) {
+        lassign $g x y
+        if {($side eq "top" && $y > $cy) || ($side eq "bottom" && $y < $cy)} { lappend result $g }
+    }
+    return $result
+}
+
+proc tap_side {name side} {
+    global dev
+    set best ""
+    foreach t $dev($name,tap) {
+        lassign $t x1 y1 x2 y2
+        switch $side {
+            bottom { set key [expr {-$y1}] }
+            top { set key $y2 }
+            left { set key [expr {-$x1}] }
+            right { set key $x2 }
+        }
+        if {$best eq "" || $key > $bestkey} { set best $t; set bestkey $key }
+    }
+    return $best
+}
+
+# a metal1 strap over a guard ring segment, with contacts every 0.5 um or so
+proc strap_tap {name side} {
+    lassign [tap_side $name $side] x1 y1 x2 y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set n [expr {max(1, int(($x2 - $x1 - 0.17) / 0.5))}]
+        set step [expr {($x2 - $x1 - 0.17) / max(1, $n)}]
+        for {set i 0} {$i <= $n} {incr i} { mcon [expr {$x1 + 0.085 + $i * $step}] $y }
+        rect metal1 [expr {$x1 - 0.03}] [expr {$y - 0.145}] [expr {$x2 + 0.03}] [expr {$y + 0.145}]
+        return [list $x1 $y $x2 $y]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set n [expr {max(1, int(($y2 - $y1 - 0.17) / 0.5))}]
+        set step [expr {($y2 - $y1 - 0.17) / max(1, $n)}]
+        for {set i 0} {$i <= $n} {incr i} { mcon $x [expr {$y1 + 0.085 + $i * $step}] }
+        rect metal1 [expr {$x - 0.145}] [expr {$y1 - 0.03}] [expr {$x + 0.145}] [expr {$y2 + 0.03}]
+        return [list $x $y1 $x $y2]
+    }
+}
+
+# join the gate contacts along one side with a metal1 bar, returns its centre line y
+proc gate_bar {name side} {
+    set pads [gates $name $side]
+    set y [lindex $pads 0 1]
+    set x1 [lindex $pads 0 0]
+    set x2 [lindex $pads end 0]
+    rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x2 + 0.145}] [expr {$y + 0.115}]
+    return $y
+}
+
+proc drc_report {cell} {
+    select top cell
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        puts "drc $cell: $why at [lrange $boxes 0 5]"
+    }
+    puts "drc $cell: $count"
+    return $count
+}
+
+proc sd_y {name i} {
+    global dev
+    lassign [lindex $dev($name,sd) $i] x y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
