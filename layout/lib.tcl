@@ -252,3 +252,34 @@ proc sd_y {name i} {
     lassign [lindex $dev($name,sd) $i] x y1 y2
     return [expr {($y1 + $y2) / 2.0}]
 }
+
+# widen the unused gate contacts on one side to the metal1 minimum area
+proc pad_patch {name side} {
+    foreach g [gates $name $side] {
+        lassign $g x y
+        set dy [expr {$side eq "top" ? 0.1 : -0.1}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115 + $dy}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y + 0.115}] [expr {$x + 0.145}] [expr {$y - 0.115 + $dy}]
+    }
+}
+
+# three fingers in one diffusion: the middle one is the device, the outer ones are
+# dummies tied gate, source and drain to their own outer diffusion column
+proc tie_dummies {name} {
+    foreach {finger column} {0 0 2 3} {
+        lassign [lindex [gates $name bottom] $finger] x gy
+        set cx [sd_x $name $column]
+        via1 $x $gy
+        via1 $cx 0.0
+        path metal2 0.26 $x $gy $cx $gy $cx 0.0
+    }
+}
+
+# metal1 from a gate contact at (x, y) up or down to a via at (x, to)
+proc riser {x y to} {
+    if {$to > $y} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$to + 0.16}]
+    } else {
+        rect metal1 [expr {$x - 0.145}] [expr {$to - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+}
