@@ -273,6 +273,8 @@ proc tie_dummies {name} {
         via1 $cx 0.0
         path metal2 0.26 $x $gy $cx $gy $cx 0.0
     }
+    wire metal2 0.26 [sd_x $name 0] 0 [sd_x $name 1] 0
+    wire metal2 0.26 [sd_x $name 2] 0 [sd_x $name 3] 0
 }
 
 # metal1 from a gate contact at (x, y) up or down to a via at (x, to)

@@ -32,7 +32,6 @@ proc draw_clamp {} {
         via1 [sd_x mc 1] $y
         via1 [sd_x mc 2] $y
     }
-    wire metal2 0.26 [sd_x mc 0] 0 [sd_x mc 1] 0
     wire metal2 0.26 0 -1.5 0 $clamp(top)
     wire metal2 0.26 [sd_x mc 2] -1.5 [sd_x mc 2] 1.5
     path metal2 0.26 [sd_x mc 2] -1.5 $clamp(x_x) -1.5 $clamp(x_x) $clamp(bottom)

@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-foreach block {bitcell prog clamp} { source [file join $root layout tapox_$block.tcl] }
+foreach block {bitcell prog clamp refbranch} { source [file join $root layout tapox_$block.tcl] }
 
 # start from nothing, so that no saved cell or generated device is reused
 file delete -force [file join $root build mag] [file join $root build gds]
@@ -10,7 +10,7 @@ units internal
 snap internal
 
 set failed 0
-foreach cell {tapox_bitcell tapox_prog tapox_clamp} {
+foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch} {
     load $cell -silent
     draw_[string range $cell 6 end]
     incr failed [drc_report $cell]
