@@ -2,6 +2,132 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 foreach block {bitcell prog clamp refbranch} { source [file join $root layout tapox_$block.tcl] }
 
+# floorplan of one column, origin at its lower left corner
+set column(width) 48.0
+set column(bl_x) 4.2
+set column(clamp_y) 51.0
+set column(prog_y) 60.4
+set column(array_y) 104.0
+set column(refbranch_x) 21.2
+set column(pd_x) 0.4
+set column(inhb_x) 0.9
+set column(vdd_x) 8.7
+set column(vss_x) 10.5
+
+# metal3 channel along the bottom edge, shared with the neighbouring columns
+set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
+
+# room left for the blocks drawn later, as x1 y1 x2 y2
+set region(latch) {1.2 7.5 20.6 23.0}
+set region(precharge) {1.2 23.5 20.6 45.6}
+set region(preamp) {21.1 7.5 48.0 45.6}
+
+proc place {cell x y} {
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    getcell $cell child 0 0 parent [iu $x] [iu $y]
+}
+
+proc via123 {x y} {
+    via12 $x $y
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc draw_column {} {
+    global column bitcell prog clamp refbranch region
+    set width $column(width)
+    set blx $column(bl_x)
+    set top [expr {$column(array_y) + 16 * $bitcell(height)}]
+
+    # bit cells, word 0 at the bottom
+    set cell_x [expr {$blx - $bitcell(bl_x)}]
+    for {set word 0} {$word < 16} {incr word} {
+        set y [expr {$column(array_y) + $word * $bitcell(height)}]
+        place tapox_bitcell $cell_x $y
+        wire metal3 0.5 0 [expr {$y + $bitcell(fg_y)}] $width [expr {$y + $bitcell(fg_y)}]
+        wire metal3 0.5 0 [expr {$y + $bitcell(ws_y)}] $width [expr {$y + $bitcell(ws_y)}]
+        set vss_y [expr {$y + $bitcell(vss_y)}]
+        rect metal1 0 [expr {$vss_y - 0.115}] $width [expr {$vss_y + 0.115}]
+        via123 $column(vss_x) $vss_y
+        pin FG$word metal3 0.3 [expr {$y + $bitcell(fg_y)}]
+        pin WS$word metal3 0.3 [expr {$y + $bitcell(ws_y)}]
+        set fn_x [expr {$cell_x + 3.0}]
+        set fn_y [expr {$y + $bitcell(fn_y)}]
+        rect metal2 [expr {$fn_x - 0.13}] [expr {$fn_y - 0.13}] [expr {$fn_x + 0.13}] [expr {$fn_y + 0.13}]
+        pin FN$word metal2 $fn_x $fn_y
+    }
+
+    # program pull-down and the bitline up to the array
+    place tapox_prog $blx $column(prog_y)
+    wire metal2 0.26 $blx [expr {$column(clamp_y) + $clamp(top)}] $blx $column(array_y)
+    rect metal2 [expr {$blx - 0.13}] [expr {$column(array_y) - 1.0}] [expr {$blx + 0.13}] $column(array_y)
+    pin BL metal2 $blx [expr {$column(array_y) - 0.5}]
+
+    # clamp row: the clamp and the reference branch abut, so their rails run through
+    set cy $column(clamp_y)
+    place tapox_clamp $blx $cy
+    place tapox_refbranch $column(refbranch_x) $cy
+    foreach {name y} [list VCLN $clamp(vcln_y) CLE $clamp(cle_y) VDD $clamp(vdd_y) VSS $clamp(vss_y)] {
+        wire metal3 0.5 0 [expr {$cy + $y}] $width [expr {$cy + $y}]
+        pin $name metal3 0.3 [expr {$cy + $y}]
+    }
+    via3 $column(vdd_x) [expr {$cy + $clamp(vdd_y)}]
+    via3 $column(vss_x) [expr {$cy + $clamp(vss_y)}]
+
+    # VRL over the top of the references
+    set vrl_y [expr {$cy + 52.2}]
+    set vrl_x [expr {$column(refbranch_x) + $refbranch(vrl_x)}]
+    via2 $vrl_x $vrl_y
+    wire metal3 0.5 0 $vrl_y $width $vrl_y
+    pin VRL metal3 0.3 $vrl_y
+
+    # program controls down the left edge to the sequencer below
+    set py $column(prog_y)
+    set pd_y [expr {$py - 4.475}]
+    path metal3 0.5 [expr {$blx - 1.5}] $pd_y $column(pd_x) $pd_y
+    via2 $column(pd_x) $pd_y
+    wire metal2 0.26 $column(pd_x) 0 $column(pd_x) $pd_y
+    pin PD metal2 $column(pd_x) 0.2
+    set inhb_x [expr {$blx + 3.6}]
+    set inhb_y [expr {$py + $prog(inhb_y)}]
+    set over [expr {$py + $prog(top) + 0.6}]
+    path metal3 0.5 $inhb_x $inhb_y $inhb_x $over $column(inhb_x) $over
+    via2 $column(inhb_x) $over
+    wire metal2 0.26 $column(inhb_x) 0 $column(inhb_x) $over
+    pin INHB metal2 $column(inhb_x) 0.2
+
+    # program block supplies
+    via123 [expr {$blx + $prog(vdd_x)}] [expr {$py + $prog(vdd_y)}]
+    set vss_y [expr {$py + $prog(vss_y)}]
+    wire metal1 0.29 [expr {$blx + $prog(vss_x)}] $vss_y $column(vss_x) $vss_y
+    via123 $column(vss_x) $vss_y
+
+    # channel and supply straps
+    foreach {name y line} $column(channel) {
+        wire metal3 $line 0 $y $width $y
+        pin $name metal3 0.3 $y
+    }
+    set vdd_y [lindex $column(channel) 4]
+    set vss_y [lindex $column(channel) 1]
+    via3 $column(vdd_x) $vdd_y
+    via3 $column(vss_x) $vss_y
+    rect metal4 [expr {$column(vdd_x) - 0.6}] 0 [expr {$column(vdd_x) + 0.6}] $top
+    rect metal4 [expr {$column(vss_x) - 0.6}] 0 [expr {$column(vss_x) + 0.6}] $top
+
+    # sense nets at the lower edge of the clamp row, for the blocks below
+    set edge [expr {$cy + $clamp(bottom) + 0.2}]
+    pin X metal2 [expr {$blx + $clamp(x_x)}] $edge
+    pin SN metal2 [expr {$blx + $clamp(sn_x)}] $edge
+    pin SRN metal2 [expr {$column(refbranch_x) + $refbranch(srn_x)}] $edge
+    pin SRV metal2 [expr {$column(refbranch_x) + $refbranch(srv_x)}] $edge
+}
+
 # start from nothing, so that no saved cell or generated device is reused
 file delete -force [file join $root build mag] [file join $root build gds]
 file mkdir [file join $root build mag] [file join $root build gds]
@@ -17,5 +143,16 @@ foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch} {
     save $cell
     gds write [file join $root build gds $cell.gds]
 }
+
+load tapox_column -silent
+draw_column
+set frame_errors [drc_report tapox_column]
+save tapox_column
+gds write [file join $root build gds tapox_column.gds]
+
+set file [open [file join $root build gds tapox_column.regions] w]
+foreach name [lsort [array names region]] { puts $file "$name $region($name)" }
+close $file
+
 if {$failed} { puts "layout failed: $failed drc errors in Magic" }
 quit -noprompt

@@ -1,22 +1,25 @@
 # program pull-down and inhibit, bitline on metal2 at x = 0 entering from the top
 
 set prog(top) 4.9
+set prog(bottom) -4.9
 
 proc draw_prog {} {
     global prog
 
-    # pull-down, drain in the middle column
+    # pull-down, drain in the middle column under the bitline, which runs straight through
     device pd sky130_fd_pr__nfet_01v8 0 0 w 7 l 0.15 nf 2 guard 1
     foreach y {-1.5 -0.5 0.5 1.5 2.5} { via1 [sd_x pd 1] $y }
-    wire metal2 0.26 0 -1.5 0 $prog(top)
+    wire metal2 0.26 0 $prog(bottom) 0 $prog(top)
 
-    # sources to ground, under the end of the bitline
-    foreach i {0 2} { via1 [sd_x pd $i] -3.0 }
-    wire metal2 0.26 [sd_x pd 0] -3.0 [sd_x pd 2] -3.0
+    # sources to the ring, one up and one down, clear of the gate contacts
+    lassign [strap_tap pd top] x1 top_y
     lassign [strap_tap pd bottom] x1 vss_y
-    set vss_x [sd_x pd 0]
-    via1 $vss_x $vss_y
-    wire metal2 0.26 $vss_x -3.0 $vss_x $vss_y
+    global dev
+    lassign [lindex $dev(pd,sd) 0] x y1 y2
+    rect metal1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] $top_y
+    lassign [lindex $dev(pd,sd) 2] x y1 y2
+    rect metal1 [expr {$x - 0.115}] $vss_y [expr {$x + 0.115}] $y1
+    set vss_x $x
 
     # gate contacts alternate top and bottom, joined on metal3
     lassign [lindex [gates pd top] 0] x1 y1
@@ -40,6 +43,13 @@ proc draw_prog {} {
     via12 $x [expr {$gy + 0.4}]
     lassign [lindex [gates inh bottom] 0] x gy
     rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.2}] [expr {$x + 0.145}] [expr {$gy + 0.115}]
+
+    set prog(vdd_x) $rx
+    set prog(vdd_y) $y
+    set prog(vss_x) $vss_x
+    set prog(vss_y) $vss_y
+    lassign [lindex [gates inh top] 0] x gy
+    set prog(inhb_y) [expr {$gy + 0.4}]
 
     pin BL metal2 0 [expr {$prog(top) - 0.2}]
     pin PD metal3 1.5 [expr {$low}]
