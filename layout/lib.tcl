@@ -27,6 +27,16 @@ proc wire {layer width x1 y1 x2 y2} {
     rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
 }
 
+# straight line that ends exactly at its end points, for lines that abut a neighbour
+proc bar {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    } else {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    }
+}
+
 # path through a list of points
 proc path {layer width args} {
     for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {

@@ -32,14 +32,12 @@ outline.dither_pattern = 2
 outline.width = 2
 view.insert_layer(view.end_layers(), outline)
 
-# hide implants and markers so that devices and wiring read
+# drawing layers only, so that devices and wiring read
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (255, 0)}
 for node in view.each_layer():
-    if node.source_layer in (64, 65, 66, 67, 68, 69, 70, 71, 72, 255) or node.source_layer == 0:
-        continue
-    if node.source_layer == 255:
-        continue
-    node.visible = False
+    if (node.source_layer, node.source_datatype) not in shown:
+        node.visible = False
 
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 600, 1400, 0, 0, 0, db.DBox(), True)
+view.save_image_with_options(png, 500, 1600, 0, 0, 0, db.DBox(), False)

@@ -22,7 +22,7 @@ proc draw_bitcell {} {
     # bitline
     set x [sd_x casc 0]
     via1 $x $y
-    wire metal2 0.26 $x 0 $x $height
+    bar metal2 0.26 $x 0 $x $height
 
     # fuse node
     foreach {name i} {casc 1 fuse 0 fuse 1} { via1 [sd_x $name $i] $y }
@@ -32,13 +32,13 @@ proc draw_bitcell {} {
     lassign [lindex [gates fuse top] 0] x gy
     rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$x + 0.145}] [expr {$bitcell(fg_y) + 0.16}]
     via12 $x $bitcell(fg_y)
-    wire metal3 0.5 0 $bitcell(fg_y) $width $bitcell(fg_y)
+    bar metal3 0.5 0 $bitcell(fg_y) $width $bitcell(fg_y)
 
     # select gate
     lassign [lindex [gates casc top] 0] x gy
     rect metal1 [expr {$x - 0.23}] [expr {$gy - 0.115}] 3.13 [expr {$gy + 0.115}]
     via12 3.0 $gy
-    wire metal3 0.5 0 $gy $width $gy
+    bar metal3 0.5 0 $gy $width $gy
 
     # ground
     strap_tap casc bottom

@@ -13,7 +13,7 @@ set clamp(x_x) 4.2
 set clamp(sn_x) 9.6
 
 proc rails {left right rows} {
-    foreach {y width} $rows { wire metal3 $width $left $y $right $y }
+    foreach {y width} $rows { bar metal3 $width $left $y $right $y }
 }
 
 # metal1 drop from a ring strap to a metal3 rail

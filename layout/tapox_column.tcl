@@ -50,8 +50,8 @@ proc draw_column {} {
     for {set word 0} {$word < 16} {incr word} {
         set y [expr {$column(array_y) + $word * $bitcell(height)}]
         place tapox_bitcell $cell_x $y
-        wire metal3 0.5 0 [expr {$y + $bitcell(fg_y)}] $width [expr {$y + $bitcell(fg_y)}]
-        wire metal3 0.5 0 [expr {$y + $bitcell(ws_y)}] $width [expr {$y + $bitcell(ws_y)}]
+        bar metal3 0.5 0 [expr {$y + $bitcell(fg_y)}] $width [expr {$y + $bitcell(fg_y)}]
+        bar metal3 0.5 0 [expr {$y + $bitcell(ws_y)}] $width [expr {$y + $bitcell(ws_y)}]
         set vss_y [expr {$y + $bitcell(vss_y)}]
         rect metal1 0 [expr {$vss_y - 0.115}] $width [expr {$vss_y + 0.115}]
         via123 $column(vss_x) $vss_y
@@ -74,7 +74,7 @@ proc draw_column {} {
     place tapox_clamp $blx $cy
     place tapox_refbranch $column(refbranch_x) $cy
     foreach {name y} [list VCLN $clamp(vcln_y) CLE $clamp(cle_y) VDD $clamp(vdd_y) VSS $clamp(vss_y)] {
-        wire metal3 0.5 0 [expr {$cy + $y}] $width [expr {$cy + $y}]
+        bar metal3 0.5 0 [expr {$cy + $y}] $width [expr {$cy + $y}]
         pin $name metal3 0.3 [expr {$cy + $y}]
     }
     via3 $column(vdd_x) [expr {$cy + $clamp(vdd_y)}]
@@ -84,7 +84,7 @@ proc draw_column {} {
     set vrl_y [expr {$cy + 52.2}]
     set vrl_x [expr {$column(refbranch_x) + $refbranch(vrl_x)}]
     via2 $vrl_x $vrl_y
-    wire metal3 0.5 0 $vrl_y $width $vrl_y
+    bar metal3 0.5 0 $vrl_y $width $vrl_y
     pin VRL metal3 0.3 $vrl_y
 
     # program controls down the left edge to the sequencer below
@@ -92,14 +92,14 @@ proc draw_column {} {
     set pd_y [expr {$py - 4.475}]
     path metal3 0.5 [expr {$blx - 1.5}] $pd_y $column(pd_x) $pd_y
     via2 $column(pd_x) $pd_y
-    wire metal2 0.26 $column(pd_x) 0 $column(pd_x) $pd_y
+    bar metal2 0.26 $column(pd_x) 0 $column(pd_x) $pd_y
     pin PD metal2 $column(pd_x) 0.2
     set inhb_x [expr {$blx + 3.6}]
     set inhb_y [expr {$py + $prog(inhb_y)}]
     set over [expr {$py + $prog(top) + 0.6}]
     path metal3 0.5 $inhb_x $inhb_y $inhb_x $over $column(inhb_x) $over
     via2 $column(inhb_x) $over
-    wire metal2 0.26 $column(inhb_x) 0 $column(inhb_x) $over
+    bar metal2 0.26 $column(inhb_x) 0 $column(inhb_x) $over
     pin INHB metal2 $column(inhb_x) 0.2
 
     # program block supplies
@@ -110,7 +110,7 @@ proc draw_column {} {
 
     # channel and supply straps
     foreach {name y line} $column(channel) {
-        wire metal3 $line 0 $y $width $y
+        bar metal3 $line 0 $y $width $y
         pin $name metal3 0.3 $y
     }
     set vdd_y [lindex $column(channel) 4]
@@ -146,7 +146,7 @@ foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch} {
 
 load tapox_column -silent
 draw_column
-set frame_errors [drc_report tapox_column]
+incr failed [drc_report tapox_column]
 save tapox_column
 gds write [file join $root build gds tapox_column.gds]
 
