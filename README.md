@@ -32,8 +32,8 @@ with its own level at the start of sensing (SH).
 
 Every figure below is from the schematic (leaf netlists from xschem, junction areas on every
 device, estimated wire loads in the column and macro netlists), simulated with ngspice by
-`signoff run signoff/tapox.toml` in a fresh clone (the CI job) on 2026-12-19. Nothing is drawn or
-extracted yet, and no figure comes from a model.
+`signoff run signoff/tapox.toml` in a fresh clone (the CI job) on 2026-12-19. No figure comes from
+an extracted layout or from a model. Half of one column is drawn (see Layout below).
 
 | specification row (bench) | limit | figure | run |
 |---|---|---|---|
@@ -70,9 +70,10 @@ eight clocks (32 ns).
 |---|---|
 | `make readback` | builds everything, reads the pattern back at the typical corner and prints each word beside the expected one |
 | `make test` | builds everything, runs the Tcl unit tests and `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the column's blocks and frame with Magic into build/mag and build/gds |
 
 Both commands set up everything they need on a machine of the chip kind. They need the sky130A
-kit under `PDK_ROOT`, ngspice, xschem, Yosys, Icarus Verilog and Tcl 8.6.
+kit under `PDK_ROOT`, ngspice, xschem, Magic, Yosys, Icarus Verilog and Tcl 8.6.
 
 The project needs the `signoff` command, which judges the design against the specification's
 limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. What is not met yet is
@@ -89,7 +90,18 @@ listed in signoff/pending, one row each, with its reason. CI prints that list.
 | scripts/ | the trip-point bisection and the test pattern |
 | tests/ | Tcl unit tests; inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| layout/ | the column layout as Magic Tcl scripts, one a block, and the script that plots it |
+| doc/ | design review, design notes, column layout |
+
+## Layout
+
+The bit cell, the program block, the clamp and the reference branch are drawn in Magic Tcl from
+the kit's device generators and placed in a column frame that leaves room for the precharge,
+preamp and latch. signoff/column.toml checks each drawn block on its own, and all four pass DRC
+(the kit's KLayout deck and Magic's rules) and LVS. The column is 48.0 um by 208.0 um, of which
+the bit cell takes 5.8 um by 6.5 um. Its own specification row, and the extracted re-simulation
+in signoff/tapox.toml, wait for the other blocks. doc/column_layout.rst gives the floorplan and
+the rules for the blocks still to draw.
 
 ## Simulation notes
 
