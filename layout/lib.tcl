@@ -1,5 +1,4 @@
-# geometry helpers for the column script, coordinates in um
-
+# the scripts work in um, Magic's internal unit is 5 nm
 proc iu {value} {
     return [expr {int(round($value * 200.0))}]
 }
@@ -70,6 +69,16 @@ proc via12 {x y} {
     via2 $x $y
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+proc via123 {x y} {
+    via12 $x $y
+    via3 $x $y
+}
+
 proc pin {name layer x y} {
     set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $name center $layer
@@ -99,12 +108,9 @@ proc overlaps {a b} {
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
 
-# Place a kit device with its centre at (x, y) and record its terminals:
-#   dev(NAME,sd)    source and drain contact columns, left to right, as {x y1 y2}
-#   dev(NAME,gate)  gate contacts as {x y}
-#   dev(NAME,tap)   guard ring contact segments as {x1 y1 x2 y2}
-#   dev(NAME,res)   resistor end contacts as {x1 y1 x2 y2}
-#   dev(NAME,ring)  outer edge of the guard ring diffusion {x1 y1 x2 y2}
+# place a kit device with its centre at (x, y) and read its terminals back from the generated
+# cell: contact columns as {x y1 y2} left to right, gate contacts as {x y}, guard ring contact
+# segments and resistor end contacts as {x1 y1 x2 y2}
 proc device {name generator x y args} {
     global dev
     box values 0 0 0 0
@@ -145,7 +151,6 @@ proc device {name generator x y args} {
     set dev($name,gate) [lsort -real -index 0 $gate]
 
     set tap {}
-    set ring {}
     foreach layer {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont} {
         if {![dict exists $layers $layer]} continue
         foreach r [dict get $layers $layer] {
@@ -153,21 +158,7 @@ proc device {name generator x y args} {
             lappend tap [list [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]] [um [expr {$ox + $x2}]] [um [expr {$oy + $y2}]]]
         }
     }
-    foreach layer {psubdiff nsubdiff mvpsubdiff mvnsubdiff} {
-        if {![dict exists $layers $layer]} continue
-        foreach r [dict get $layers $layer] {
-            lassign $r x1 y1 x2 y2
-            if {$ring eq ""} { set ring [list $x1 $y1 $x2 $y2] }
-            lassign $ring rx1 ry1 rx2 ry2
-            set ring [list [expr {min($rx1, $x1)}] [expr {min($ry1, $y1)}] [expr {max($rx2, $x2)}] [expr {max($ry2, $y2)}]]
-        }
-    }
-    if {$ring ne ""} {
-        lassign $ring x1 y1 x2 y2
-        set ring [list [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]] [um [expr {$ox + $x2}]] [um [expr {$oy + $y2}]]]
-    }
     set dev($name,tap) $tap
-    set dev($name,ring) $ring
 
     set res {}
     if {[dict exists $layers xpolycontact]} {
@@ -185,6 +176,12 @@ proc device {name generator x y args} {
 proc sd_x {name i} {
     global dev
     return [lindex $dev($name,sd) $i 0]
+}
+
+proc sd_y {name i} {
+    global dev
+    lassign [lindex $dev($name,sd) $i] x y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
 }
 
 proc gates {name side} {
@@ -257,19 +254,15 @@ proc drc_report {cell} {
     return $count
 }
 
-proc sd_y {name i} {
-    global dev
-    lassign [lindex $dev($name,sd) $i] x y1 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # widen the unused gate contacts on one side to the metal1 minimum area
 proc pad_patch {name side} {
     foreach g [gates $name $side] {
         lassign $g x y
-        set dy [expr {$side eq "top" ? 0.1 : -0.1}]
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115 + $dy}]
-        rect metal1 [expr {$x - 0.145}] [expr {$y + 0.115}] [expr {$x + 0.145}] [expr {$y - 0.115 + $dy}]
+        if {$side eq "top"} {
+            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.215}]
+        } else {
+            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.215}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+        }
     }
 }
 
@@ -294,4 +287,14 @@ proc riser {x y to} {
     } else {
         rect metal1 [expr {$x - 0.145}] [expr {$to - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.115}]
     }
+}
+
+proc rails {left right rows} {
+    foreach {y width} $rows { bar metal3 $width $left $y $right $y }
+}
+
+# metal1 drop from a ring strap to a metal3 rail
+proc drop {x from to} {
+    wire metal1 0.29 $x $from $x $to
+    via12 $x $to
 }

@@ -1,6 +1,3 @@
-# anti-fuse bit cell: cascode on the left, fuse on the right, one row of the column
-# FG and WS run across on metal3, BL runs through on metal2, VSS on the metal1 rail at the bottom
-
 set bitcell(width) 5.8
 set bitcell(height) 6.5
 set bitcell(bl_x) 1.105
@@ -15,6 +12,9 @@ proc draw_bitcell {} {
     set height $bitcell(height)
     set y $bitcell(fn_y)
 
+    # The fuse stays 1 um clear of the cascode's ring, so that the thick-oxide marker that
+    # Magic grows around the cascode never covers it. Its lower gate contact is left out because
+    # it would be an island under the metal1 minimum area.
     device casc sky130_fd_pr__nfet_g5v0d10v5 1.5 $y w 3.73 l 0.5 nf 1 guard 1
     device fuse sky130_fd_pr__nfet_01v8 4.6 [expr {$y + 0.155}] w 0.42 l 0.15 nf 1 guard 1 botc 0
     set y [sd_y fuse 0]

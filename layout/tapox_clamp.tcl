@@ -1,6 +1,3 @@
-# bitline clamp with its transmission gate to SN and the CLE inverter
-# the clamp follower sits between two dummies, exactly as its replicas in tapox_refbranch
-
 set clamp(left) -2.3
 set clamp(right) 16.4
 set clamp(top) 4.0
@@ -12,20 +9,10 @@ set clamp(vss_y) -4.4
 set clamp(x_x) 4.2
 set clamp(sn_x) 9.6
 
-proc rails {left right rows} {
-    foreach {y width} $rows { bar metal3 $width $left $y $right $y }
-}
-
-# metal1 drop from a ring strap to a metal3 rail
-proc drop {x from to} {
-    wire metal1 0.29 $x $from $x $to
-    via12 $x $to
-}
-
 proc draw_clamp {} {
     global clamp
 
-    # follower between dummies, source on the bitline column at x = 0
+    # follower between dummies, drawn as the replicas in tapox_refbranch, source under the bitline
     device mc sky130_fd_pr__nfet_01v8 0.645 0 w 4.2 l 1 nf 3 guard 1
     tie_dummies mc
     foreach y {-1.5 -0.5 0.5 1.5} {

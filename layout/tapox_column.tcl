@@ -23,24 +23,11 @@ set region(precharge) {1.2 23.5 20.6 45.6}
 set region(preamp) {21.1 7.5 48.0 45.6}
 
 proc place {cell x y} {
-    box values [iu $x] [iu $y] [iu $x] [iu $y]
     getcell $cell child 0 0 parent [iu $x] [iu $y]
 }
 
-proc via123 {x y} {
-    via12 $x $y
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
 proc draw_column {} {
-    global column bitcell prog clamp refbranch region
+    global column bitcell prog clamp refbranch
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -128,7 +115,8 @@ proc draw_column {} {
     pin SRV metal2 [expr {$column(refbranch_x) + $refbranch(srv_x)}] $edge
 }
 
-# start from nothing, so that no saved cell or generated device is reused
+# start from an empty build: load would read a saved cell back, and gencell would then
+# regenerate its old devices in place under the new wiring
 file delete -force [file join $root build mag] [file join $root build gds]
 file mkdir [file join $root build mag] [file join $root build gds]
 cd [file join $root build mag]

@@ -1,10 +1,8 @@
-# program pull-down and inhibit, bitline on metal2 at x = 0 entering from the top
-
 set prog(top) 4.9
 set prog(bottom) -4.9
 
 proc draw_prog {} {
-    global prog
+    global prog dev
 
     # pull-down, drain in the middle column under the bitline, which runs straight through
     device pd sky130_fd_pr__nfet_01v8 0 0 w 7 l 0.15 nf 2 guard 1
@@ -14,7 +12,6 @@ proc draw_prog {} {
     # sources to the ring, one up and one down, clear of the gate contacts
     lassign [strap_tap pd top] x1 top_y
     lassign [strap_tap pd bottom] x1 vss_y
-    global dev
     lassign [lindex $dev(pd,sd) 0] x y1 y2
     rect metal1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] $top_y
     lassign [lindex $dev(pd,sd) 2] x y1 y2
@@ -38,23 +35,21 @@ proc draw_prog {} {
     wire metal2 0.26 0 $y [sd_x inh 0] $y
     lassign [strap_tap inh right] rx
     wire metal1 0.23 [sd_x inh 1] $y $rx $y
-    lassign [lindex [gates inh top] 0] x gy
-    rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$x + 0.145}] [expr {$gy + 0.6}]
-    via12 $x [expr {$gy + 0.4}]
     lassign [lindex [gates inh bottom] 0] x gy
     rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.2}] [expr {$x + 0.145}] [expr {$gy + 0.115}]
+    lassign [lindex [gates inh top] 0] x gy
+    rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$x + 0.145}] [expr {$gy + 0.6}]
+    set prog(inhb_y) [expr {$gy + 0.4}]
+    via12 $x $prog(inhb_y)
 
     set prog(vdd_x) $rx
     set prog(vdd_y) $y
     set prog(vss_x) $vss_x
     set prog(vss_y) $vss_y
-    lassign [lindex [gates inh top] 0] x gy
-    set prog(inhb_y) [expr {$gy + 0.4}]
 
     pin BL metal2 0 [expr {$prog(top) - 0.2}]
-    pin PD metal3 1.5 [expr {$low}]
-    lassign [lindex [gates inh top] 0] x gy
-    pin INHB metal3 $x [expr {$gy + 0.4}]
+    pin PD metal3 1.5 $low
+    pin INHB metal3 $x $prog(inhb_y)
     pin VDD metal1 $rx $y
     pin VSS metal1 $vss_x $vss_y
 }

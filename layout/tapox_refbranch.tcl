@@ -1,7 +1,3 @@
-# reference branches: replica clamps on the clamp row, replica cascodes and the dummy
-# bitline load above them, the two res_high_po references on top
-# the replica clamps are drawn exactly as the cell clamp in tapox_clamp, dummies included
-
 set refbranch(left) -0.6
 set refbranch(right) 26.4
 set refbranch(bottom) -4.9
@@ -13,6 +9,7 @@ set refbranch(vrl_x) 0.0
 set refbranch(rn_segment) 35.51
 set refbranch(rv_segment) 28.62
 
+# drawn as the cell clamp in tapox_clamp, dummies and ring included, on the same row
 proc replica_clamp {name x} {
     global clamp
     device $name sky130_fd_pr__nfet_01v8 $x 0 w 4.2 l 1 nf 3 guard 1
@@ -46,7 +43,7 @@ proc draw_refbranch {} {
 
     # BN straight up, BV jogs over to its cascode
     set bn_x [sd_x mkn 0]
-    foreach y {7.0 8.0 9.0} { via1 $bn_x [expr {$y}] }
+    foreach y {7.0 8.0 9.0} { via1 $bn_x $y }
     wire metal2 0.26 $bn_x 1.5 $bn_x 9.0
     set bv_x [sd_x mkv 0]
     foreach y {6.5 7.0} { via1 $bv_x $y }
