@@ -64,7 +64,7 @@ Floorplan
 ---------
 
 Coordinates are in um from the lower left corner of the column. The column is 48.0 um wide and
-208.0 um high (9,984 um2). Eight columns abut at a pitch of 48.0 um, and every horizontal line
+216.0 um high (10,368 um2). Eight columns abut at a pitch of 48.0 um, and every horizontal line
 ends exactly at the column's edges so that it joins its neighbour.
 
 .. list-table::
@@ -76,31 +76,31 @@ ends exactly at the column's edges so that it joins its neighbour.
      - origin of the cell
    * - bit cell of word k (k = 0 to 15)
      - 3.095 to 8.895
-     - 104.0 + 6.5 k, 6.5 high
-     - (3.095, 104.0 + 6.5 k)
+     - 112.0 + 6.5 k, 6.5 high
+     - (3.095, 112.0 + 6.5 k)
    * - tapox_prog
      - 2.45 to 8.96
-     - 55.4 to 65.4
-     - (4.2, 60.4)
+     - 63.4 to 73.4
+     - (4.2, 68.4)
    * - tapox_clamp
      - 1.9 to 20.6
-     - 46.0 to 55.1
-     - (4.2, 51.0)
+     - 54.0 to 63.1
+     - (4.2, 59.0)
    * - tapox_refbranch
      - 20.6 to 47.6
-     - 46.0 to 103.3
-     - (21.2, 51.0)
+     - 54.0 to 111.3
+     - (21.2, 59.0)
    * - precharge, reserved
-     - 1.2 to 20.6
-     - 23.5 to 45.6
+     - 1.2 to 17.1
+     - 27.5 to 53.6
      -
    * - latch, reserved
-     - 1.2 to 20.6
-     - 7.5 to 23.0
+     - 1.2 to 17.1
+     - 7.5 to 27.0
      -
    * - preamp, reserved
-     - 21.1 to 48.0
-     - 7.5 to 45.6
+     - 17.6 to 48.0
+     - 7.5 to 53.6
      -
    * - control channel
      - 0 to 48.0
@@ -108,7 +108,7 @@ ends exactly at the column's edges so that it joins its neighbour.
      -
 
 The area left of the reference branch between the program block and the array (x 1.2 to 20.6,
-y 66 to 103) holds only the bitline. The word lines start above the reference branch, so no
+y 74 to 111) holds only the bitline. The word lines start above the reference branch, so no
 switching line crosses the references.
 
 Horizontal lines, from one edge of the column to the other:
@@ -130,23 +130,23 @@ Horizontal lines, from one edge of the column to the other:
      - 0.5
    * - VSS, VDD (clamp row)
      - metal3
-     - 46.6, 47.4
+     - 54.6, 55.4
      - 0.5
    * - CLE, VCLN
      - metal3
-     - 52.0, 54.4
+     - 60.0, 62.4
      - 0.5
    * - VRL
      - metal3
-     - 103.2
+     - 111.2
      - 0.5
    * - VSS of word k
      - metal1
-     - 104.42 + 6.5 k
+     - 112.42 + 6.5 k
      - 0.23
    * - FGk, WSk
      - metal3
-     - 108.0 + 6.5 k, 109.39 + 6.5 k
+     - 116.0 + 6.5 k, 117.39 + 6.5 k
      - 0.5
 
 Vertical lines:
@@ -161,20 +161,20 @@ Vertical lines:
    * - PD, INHB
      - metal2, 0.26 wide
      - 0.4, 0.9
-     - 0 to 55.9, 0 to 65.9
+     - 0 to 63.9, 0 to 73.9
    * - BL
      - metal2, 0.26 wide
      - 4.2
-     - 49.5 to 208.0, the part below 55.0 inside the clamp
+     - 57.5 to 216.0, the part below 63.0 inside the clamp
    * - VDD, VSS straps
      - metal4, 1.2 wide
      - 8.7, 10.5
-     - 0 to 208.0
+     - 0 to 216.0
 
 The straps reach the channel and clamp-row rails through via3, and each word's VSS rail and the
 program block's supplies through stacked vias. PD and INHB leave the column at its lower edge
 towards the sequencer, and FNk is a metal2 label on the bit cell's fuse node at (6.095,
-107.25 + 6.5 k).
+115.25 + 6.5 k).
 
 Connecting the sense blocks
 ---------------------------
@@ -185,12 +185,16 @@ signoff/column.toml. They must follow these rules:
 
 * Each block stays inside its reserved area and uses metal1 to metal3. Metal4 is free for them
   except the two supply straps.
-* The sense nets end on metal2 at the lower edge of the clamp row (y 46.1): X at x 8.4, SN at
+* The sense nets end on metal2 at the lower edge of the clamp row (y 54.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
   below.
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
-* Supplies come from the metal4 straps or from the channel rails.
+* Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
+  precharge, the SN capacitor in the preamp) must keep clear of the straps, which occupy x 8.1 to
+  11.1 on metal4.
+* SN reaches the preamp by a metal2 jog to the right inside the precharge area, under no control
+  line.
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.
 * x 0 to 1.2 stays free for the PD and INHB lanes.
 

@@ -5,9 +5,9 @@ foreach block {bitcell prog clamp refbranch} { source [file join $root layout ta
 # floorplan of one column, origin at its lower left corner
 set column(width) 48.0
 set column(bl_x) 4.2
-set column(clamp_y) 51.0
-set column(prog_y) 60.4
-set column(array_y) 104.0
+set column(clamp_y) 59.0
+set column(prog_y) 68.4
+set column(array_y) 112.0
 set column(refbranch_x) 21.2
 set column(pd_x) 0.4
 set column(inhb_x) 0.9
@@ -18,9 +18,9 @@ set column(vss_x) 10.5
 set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
 
 # room left for the blocks drawn later, as x1 y1 x2 y2
-set region(latch) {1.2 7.5 20.6 23.0}
-set region(precharge) {1.2 23.5 20.6 45.6}
-set region(preamp) {21.1 7.5 48.0 45.6}
+set region(latch) {1.2 7.5 17.1 27.0}
+set region(precharge) {1.2 27.5 17.1 53.6}
+set region(preamp) {17.6 7.5 48.0 53.6}
 
 proc place {cell x y} {
     getcell $cell child 0 0 parent [iu $x] [iu $y]
