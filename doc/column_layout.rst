@@ -232,6 +232,28 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
      - match
      - 1548.7
 
+Magic's extraction of the drawn half gives these wiring capacitances, against the estimated wire
+loads that spice/tapox_column.spice still carries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted, drawn half (fF)
+     - estimate in the SPICE (fF)
+   * - BL
+     - 38.0, of which 22.6 to VSS
+     - 12
+   * - SN (clamp part only)
+     - 2.1
+     - 3
+   * - SRN, SRV (reference part only)
+     - 2.9, 2.9
+     - 3, 3
+
+The bitline carries about 1.7 fF of wiring in each bit cell, so the estimate is low by a factor of
+three. SN, SRN and SRV will grow by the wiring of the blocks below.
+
 The column frame itself is not listed in signoff/column.toml until the sense blocks are drawn.
 A schematic of the drawn half alone (the 16 cells, program block, clamp and reference branch, with
 the frame's pins as ports) was matched against the frame and its GDS passed the KLayout deck. That
