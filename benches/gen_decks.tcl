@@ -45,7 +45,7 @@ proc level_pwl {name node values} {
     return "v$name ${node}_src 0 pwl([join $points])\nr$name ${node}_src $node 100"
 }
 
-proc deck {title ops measures extra_save stop {after_run {}}} {
+proc deck {title ops measures extra_save stop step {after_run {}}} {
     global root
     set words $pattern::words
     set bits $pattern::bits
@@ -95,7 +95,7 @@ proc deck {title ops measures extra_save stop {after_run {}}} {
         }
     }
 
-    lappend lines "" ".options klu" [format ".tran 0.1n %s" [ns $stop]] "" {*}$measures
+    lappend lines "" ".options klu" [format ".tran %s %s" [ns $step] [ns $stop]] "" {*}$measures
     set saved {v(vdd_src) v(vpp_src) i(vsupply) i(vpp) v(clk) v(xdut.pre)}
     for {set bit 0} {$bit < $bits} {incr bit} { lappend saved v(dout$bit) }
     # quit ends the batch run here, which would otherwise simulate the .tran card a second time
@@ -213,7 +213,8 @@ set expression [lindex $sr_terms 0]
 foreach term [lrange $sr_terms 1 end] { set expression "min($expression,$term)" }
 lappend measures ".meas tran sr_min_v param='$expression'"
 
-write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop $after_run]
+# the readback decides on tens of millivolts, which a 0.2 ns step resolves as well as 0.02 ns
+write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop 0.2e-9 $after_run]
 
 # access: normal range, each read after the opposite data
 set ops {{read 2 normal} {read 0 normal} {read 2 normal} {read 1 normal} {read 2 normal} {read 13 normal}}
@@ -236,4 +237,4 @@ for {set index 1} {$index < [llength $ops]} {incr index} {
 }
 lassign [max_tree slowest $delay_terms] more top
 lappend measures {*}$more ".meas tran t_access_ns param='($top)*1e9+(access_misreads>0?1000:0)'"
-write_file access.sp [deck "tapox access time, each read after the opposite data" $ops $measures {} $stop]
+write_file access.sp [deck "tapox access time, each read after the opposite data" $ops $measures {} $stop 0.1e-9]

@@ -145,7 +145,7 @@ proc send {commands} {
 }
 
 proc run_to {time} {
-    send [list "delete all" [format "stop when time > %.6g" $time] [expr {$::started ? "resume" : [format "tran 0.1n %.6g" $::stop_time]}]]
+    send [list "delete all" [format "stop when time > %.6g" $time] [expr {$::started ? "resume" : [format "tran 0.2n %.6g" $::stop_time]}]]
     set ::started 1
 }
 

@@ -145,3 +145,68 @@ only a few millivolts for a 10 % change of resistance, and the StrongARM offset 
 mismatch (2.8 mV sigma of the preamp alone) weigh about ten times more than in the verify range.
 The row passes, with 19 % margin at the low end. A larger mirror unit, a longer sense window or a
 latch with an offset-cancelling preamplifier would narrow it.
+
+Trip spread set by the StrongARM offset
+---------------------------------------
+
+Pairs of the kit's devices at equal current (12 seeds, sigma of the gate-source difference) gave
+8.3 mV for the latch's lvt input pair (W 2, L 0.3), 2.5 mV for the clamp pair (W 4.2, L 1) and
+2.1 mV for the lvt mirror pair (W 5, L 5 at 1 uA). At the normal trip the sense node moved about
+0.45 mV for each percent of cell resistance, so the StrongARM alone was worth about 18 % sigma of
+ln R, which is what the 20 seeds showed, while the clamps, mirror and resistors together are worth
+about 3 %. Three changes give the latch a large signal and a small offset:
+
+* The 32 fF capacitor on SN went, and the mirror catches and output switches were kept small, so
+  SN is about 40 fF.
+* An lvt gain stage (W 2, L 0.5 pair, 65 kOhm loads, gain about 7 at tt and 11 at ss_cold)
+  drives the StrongARM through 25 fF coupling capacitors. The StrongARM inputs are held at VMID
+  until AZ falls, about 1.2 ns after the SN reset ends, so the gain stage's own offset and the
+  transients of the reset are stored and the StrongARM sees only the change of SN from then to
+  the strobe. Its input pair is W 4, L 0.5 (4.7 mV sigma), about 0.7 mV at SN.
+* Sensing lasts three clocks. With a two-clock sense the auto-zero release left 4.6 ns of
+  integration at ss_cold.
+
+In an eight-column slice at 10 % from the normal trip, SN moves 10 mV at ss_cold, 14 mV at tt and
+19 mV at ff_hot between auto-zero release and strobe.
+
+Reference diodes moved by their own outputs
+-------------------------------------------
+
+The idle mirror output was parked at VDD, and the selected one followed SN to VDD between reads.
+Both then ran in triode, and their channel and overlap charge moved SRN and SRV by 5 to 13 mV,
+which recovered over about 30 ns. Every output now has a catch, an lvt PMOS to VSS with its gate
+on VMID, of W/L 10 (normal) or 30 (verify) at L 0.5. An output that has nowhere else to go stays
+in saturation about 0.1 to 0.2 V below VDD. The outputs reach SN only while CLE is high, so
+between reads and during precharge both sit at their catches, every read starts from the same
+state, and no mirror current is dumped into VMID during precharge. In an eight-column slice with
+2 kOhm, virgin, same-range and other-range reads in turn, SRN moved by about 1 mV.
+
+Verify reads after a strong read
+--------------------------------
+
+With that fixed, a 20 kOhm verify read still gave 10 mV at SN after a normal read and 15 mV after
+a 2 kOhm verify read at tt. VRL moved by up to 6 mV between reads, because the read-level buffer
+recovers slowly from the 160 uA that eight 2 kOhm cells draw, and the verify diode (ten units of
+W 7, L 7, about 6 pF of gate) followed the replica branch with a time constant of about 60 ns,
+while the cell followed VRL at once. The verify units are now 2/2 (ten of them, still 40 um2 a
+side), so SRV settles in about 5 ns and tracks VRL within the precharge. The normal diode keeps
+its 49 um2 units for the offset, and its trip moved by under 1 % across the same histories.
+
+Idle verify output leaking into the sense node
+----------------------------------------------
+
+At ff_hot an off lvt transmission gate of W 2 with 0.4 V across it leaks about 17 nA, 3 % of the
+normal trip current. The verify output, whose catch holds it near VDD during normal reads,
+reaches SN through two gates in series, and the node between them is held at VMID while the
+verify output is not selected, so the gate next to SN sees only the few millivolts between SN
+and VMID.
+
+Sense-node reset at ss and -40 C
+--------------------------------
+
+VMID is 0.83 V at ss_cold. A reset of an nfet_01v8 of W 1 and an lvt PMOS of W 1 was barely on
+there, and at E1 the charge of the clamp drain and of the newly connected mirror output lifted SN
+by 40 to 60 mV, more than the gain stage could take. The reset is now an lvt NMOS of W 2 and an
+lvt PMOS of W 8, the SH switch lvt as well, and SH holds on 18 fF. The clamp drain is precharged
+by an NMOS follower from VDD instead of a PMOS switch, so it starts a threshold below VDD, within
+about 0.1 V of VMID at every corner, and little charge moves at E1.

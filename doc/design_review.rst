@@ -91,3 +91,128 @@ changed, and the bench or run that covers it. A second reading of the plan added
      - Every read starts from a bitline held at VSS for two clocks with its word line off, so no
        history carries over. Precharge lasts three clocks.
      - trip (each test read follows a read of the other range), readback
+
+Review of the first circuit
+---------------------------
+
+The schematic of the first circuit was read again from its netlists, its CI run, a standalone run
+of the trip deck with fixed resistors at tt, and the trip bench with 20 seeds at ff_hot and
+ss_cold. D1 to D6 are what that reading found. D1, D2 and D4 changed the sense path, which was
+reviewed again before it was built (H1 to L2 below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 38 30 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Normal trip spread: sigma(ln R) of 18 % over 20 seeds at tt (99 to 268 kOhm), 77.5 kOhm
+       in one column at ff_hot. The StrongARM pair (lvt, 0.6 um2, 8.3 mV sigma) saw about
+       0.45 mV per percent of resistance, while the static path (clamps, mirror, resistors) is
+       worth about 3 %.
+     - A gain stage with output offset storage before the StrongARM, a sense node without its
+       32 fF capacitor, a third sense clock, and mirror units of 49 um2. The mismatch
+       contribution of each block is in the design notes.
+     - trip, 20 seeds at tt; ``make trip-seeds`` at ss_cold and ff_hot
+   * - D2
+     - high
+     - SRN moved 18 mV in the first reads and 13 to 17 mV at each range change; a verify read
+       of 16 kOhm gave -8.7 mV at the strobe after a normal read and -31 to -39 mV after a
+       verify read. The idle output was parked at VDD in triode, and the sense node rose to
+       VDD between reads, so the channel charge of the 25 um2 outputs moved the diodes.
+     - Outputs reach SN only while CLE is high and are otherwise held in saturation near VDD by
+       catch devices gated by VMID; no output is parked in triode. The diodes now move by under
+       1 mV over any read sequence. The latch starts every read from auto-zero.
+     - trip after each history
+   * - D3
+     - high
+     - The first decision of each range followed another history and the search never looked
+       back: 96 of 160 normal trips at ss_cold sat on the grid point under the first probe.
+     - A read of the same range before the first probe, the final bracket read again (the run
+       fails when both ends read alike), a bisection after each history.
+     - trip; tcltest of the bracket check
+   * - D4
+     - medium
+     - 1.2 to 1.8 mV per percent of resistance at the comparator.
+     - Gain stage (about 7) and a smaller sense node: 10 to 19 mV at the sense node and more than
+       70 mV at the StrongARM for 10 % from the normal trip, against an input-referred
+       comparator offset of about 0.7 mV (StrongARM 4.7 mV over the gain).
+     - trip, 20 seeds; the design notes give the signal at each corner
+   * - D5
+     - medium
+     - Thin-oxide stress 1.9807 V at ff_hot and fs_cold: VDD rose during the VPP edge.
+     - See the design notes.
+     - program
+   * - D6
+     - medium
+     - CI took 26 minutes; readback at ss_cold alone 14 minutes.
+     - See the README's bench table.
+     - CI wall time
+
+Review of the revised sense path
+--------------------------------
+
+The revised plan (catches, gain stage with output offset storage, smaller sense node) was given
+to a reviewer who had no part in it, with the specification and the present netlists. The
+reviewer ran 16 short decks of a column slice and reported these faults. The built circuit
+differs from the plan where a fix was needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 38 30 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - Between reads the always-on gain stage is driven to about 0.6 V by a sense node left at the
+       catch or near 0.2 V. With a 90 kOhm load and 50 fF coupling capacitors it settles with
+       6.5 ns, and the remainder at auto-zero release reached the latch as signal: the normal trip
+       ran from 75 kOhm to 4 MOhm at ss_cold depending on the previous read.
+     - Loads of 65 kOhm and coupling capacitors of 25 fF (2 ns), stronger lvt reset switches so
+       that SN and SH are at VMID within the precharge at ss_cold, and auto-zero released about
+       1.2 ns after the reset. In an eight-column slice the normal decisions after 2 kOhm,
+       virgin, same-range and other-range reads agree within 0.9 mV at the sense node at tt,
+       ss_cold and ff_hot.
+     - trip after each history, every corner
+   * - H2
+     - high
+     - With 1 pF on each diode node and large catches on VMID, the diodes and VMID were still
+       hundreds of millivolts off at the end of the 256 ns wake at ss_cold.
+     - No decoupling capacitor on SRN or SRV; small catches (W/L 10 and 30 at L 0.5, 8.75 um2 of
+       gate a column on VMID); verify units of 2/2, so SRV settles in about 5 ns.
+     - readback at every corner (first reads after wake)
+   * - M1
+     - medium
+     - Catches of 100 and 300 unit W/L either add 0.2 to 1 pF to the sense node or, short, leak
+       54 nA at ff_hot (7 % of the normal trip current).
+     - Catches of W/L 10 (normal) and 30 (verify) at L 0.5, 6 nA at ff_hot with Vsg 0. The idle
+       verify output reaches SN through a T-switch whose middle node is held at VMID.
+     - trip at ff_hot
+   * - M2
+     - medium
+     - At ss_cold the lvt pair's common source sits at 0.11 to 0.25 V, so the tail has little
+       headroom.
+     - The tail is an nfet_01v8 of W 2, L 1 fed from SRN; its current at ss_cold is part of the
+       gain, which the stored offset makes harmless. Decisions at ss_cold follow the sign of the
+       integrated signal in the slice runs.
+     - trip, readback at ss_cold
+   * - L1
+     - low
+     - Gain 4 to 5 and an effective sense node of 70 to 85 fF, not 10 and 15 to 20 fF.
+     - Smaller pair (W 2, L 0.5) and catches; measured gain about 7 (tt) to 11 (ss_cold), sense
+       node about 40 fF.
+     - trip
+   * - L2
+     - low
+     - The added static current is about 16 uA a column, not 7.5 uA.
+     - Energy budget corrected; readback prints the read energy.
+     - readback

@@ -9,8 +9,8 @@ C {iopin.sym} -300 -270 0 0 {name=p2 lab=PD}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=INHB}
 C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MPD L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {under 50 mV at 0.5 mA; two fingers share one drain to halve the bitline load} 70 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MPD L=0.5 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {thick oxide: its gate sits at VDD while the program current lifts its drain, which put a thin device 5 uV over 1.98 V; 160 Ohm, 80 mV at 0.5 mA} 70 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
