@@ -6,7 +6,7 @@ foreach block {bitcell prog clamp refbranch} { source [file join $root layout ta
 set column(width) 48.0
 set column(bl_x) 4.2
 set column(clamp_y) 59.0
-set column(prog_y) 68.4
+set column(prog_y) 72.2
 set column(array_y) 112.0
 set column(refbranch_x) 21.2
 set column(pd_x) 0.4
@@ -76,12 +76,12 @@ proc draw_column {} {
 
     # program controls down the left edge to the sequencer below
     set py $column(prog_y)
-    set pd_y [expr {$py - 4.475}]
-    path metal3 0.5 [expr {$blx - 1.5}] $pd_y $column(pd_x) $pd_y
+    set pd_y [expr {$py + $prog(pd_y)}]
+    path metal3 0.5 [expr {$blx + $prog(pd_x)}] $pd_y $column(pd_x) $pd_y
     via2 $column(pd_x) $pd_y
     bar metal2 0.26 $column(pd_x) 0 $column(pd_x) $pd_y
     pin PD metal2 $column(pd_x) 0.2
-    set inhb_x [expr {$blx + 3.6}]
+    set inhb_x [expr {$blx + $prog(inhb_x)}]
     set inhb_y [expr {$py + $prog(inhb_y)}]
     set over [expr {$py + $prog(top) + 0.6}]
     path metal3 0.5 $inhb_x $inhb_y $inhb_x $over $column(inhb_x) $over
