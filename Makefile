@@ -5,7 +5,7 @@ SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq cosim decks layout readback test unit signoff clean
+.PHONY: all netlist seq cosim decks layout readback test unit signoff trip-seeds crossings clean
 
 all: netlist seq cosim decks layout
 
@@ -67,6 +67,15 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: all unit signoff
+
+# longer runs outside CI: the trip with 20 seeds at the two extreme corners, and the short
+# benches at the crossings of the supply, temperature and passive ranges
+trip-seeds: all
+	signoff sim signoff/tapox.toml trip --corner ss_cold --samples 20 --out build/signoff/trip-seeds-ss_cold
+	signoff sim signoff/tapox.toml trip --corner ff_hot --samples 20 --out build/signoff/trip-seeds-ff_hot
+
+crossings: all
+	signoff run scripts/crossings.toml --out build/signoff/crossings
 
 clean:
 	rm -rf build
