@@ -27,7 +27,7 @@ proc place {cell x y} {
 }
 
 proc draw_column {} {
-    global column bitcell prog clamp refbranch
+    global column bitcell prog clamp refbranch preamp region
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -66,6 +66,11 @@ proc draw_column {} {
     }
     via3 $column(vdd_x) [expr {$cy + $clamp(vdd_y)}]
     via3 $column(vss_x) [expr {$cy + $clamp(vss_y)}]
+
+    # CLE down through the reference branch's clamp row to the preamp
+    set cle_x [expr {[lindex $region(preamp) 0] + $preamp(cle_x)}]
+    via2 $cle_x [expr {$cy + $clamp(cle_y)}]
+    bar metal2 0.26 $cle_x [expr {$cy + $clamp(bottom)}] $cle_x [expr {$cy + $clamp(cle_y)}]
 
     # VRL over the top of the references
     set vrl_y [expr {$cy + 52.2}]
