@@ -1,5 +1,6 @@
 # origin at the lower left corner of the reserved area, column (17.6, 7.5)
 set preamp(width) 30.4
+# the clamp row's lower edge, where SRN, SRV and CLE are met
 set preamp(edge) 46.6
 set preamp(srn_x) 20.445
 set preamp(srv_x) 26.645
@@ -156,7 +157,7 @@ proc draw_preamp {} {
         set last [verify_row $name $x $y $nf]
         wire metal2 0.26 $preamp(xv_x) [expr {$y + 0.5}] $last [expr {$y + 0.5}]
     }
-    wire metal2 0.26 $preamp(srv_x) 2.3 $preamp(srv_x) $preamp(edge)
+    bar metal2 0.26 $preamp(srv_x) 2.17 $preamp(srv_x) $preamp(edge)
 
     # verify catch beside the short row, XV on its odd columns
     device mcv sky130_fd_pr__pfet_01v8_lvt 9.665 10.8 w 1.5 l 0.5 nf 10 guard 1
@@ -174,7 +175,7 @@ proc draw_preamp {} {
     normal_row mr1 14.6 21.53 ba
     set xn_x [expr {[sd_x mr1 3] - 1.9}]
     path metal2 0.26 [sd_x mr2 3] 14.8 $xn_x 14.8 $xn_x 20.53 [sd_x mr1 0] 20.53
-    wire metal2 0.26 $preamp(srn_x) 22.53 $preamp(srn_x) $preamp(edge)
+    bar metal2 0.26 $preamp(srn_x) 22.4 $preamp(srn_x) $preamp(edge)
     via2 $preamp(srn_x) 22.53
     via2 $preamp(srn_x) 16.8
     wire metal3 0.3 $preamp(srn_x) 16.8 $preamp(srn_x) 22.53
@@ -316,7 +317,7 @@ proc draw_preamp {} {
     rect metal3 0.35 [expr {$t1 - 0.25}] [expr {$logic(sv1,x) - 0.25}] [expr {$t1 + 0.25}]
     wire metal3 0.3 0.5 $t1 [expr {$logic(ri,x) - 0.5}] $t1
     wire metal3 0.3 [expr {$logic(sv2,x) - 0.5}] $t2 [expr {$logic(sn2,x) - 0.5}] $t2
-    wire metal2 0.26 $preamp(cle_x) $t2 $preamp(cle_x) $preamp(edge)
+    bar metal2 0.26 $preamp(cle_x) [expr {$t2 - 0.19}] $preamp(cle_x) $preamp(edge)
 
     # NAND outputs, the PMOS drains joined on metal1 and taken down past the NMOS drain
     set sel(selvb) 35.4
