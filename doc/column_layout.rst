@@ -5,10 +5,11 @@ One column of Tapox is drawn by the Magic Tcl script ``layout/tapox_column.tcl``
 placed by the kit's own generator (``magic::gencell sky130::...``) and wired by explicit
 coordinates. The script draws each leaf block as a cell of its own, then the column frame that
 places the blocks, runs the word lines, the bitline, the supplies and the control lines, and leaves
-room for the precharge, preamp and latch, which are not drawn yet. ``make layout`` writes every
-cell from scratch into build/mag and build/gds. The GDS files and ``build/gds/tapox_column.regions``
-(the reserved areas) are never committed. ``doc/tapox_column.png`` shows the frame with the reserved
-areas in grey.
+room for the precharge, preamp and latch. The preamp is drawn and checked as a cell of its own but
+is not placed in the frame yet. The precharge and latch are not drawn yet. ``make layout`` writes
+every cell from scratch into build/mag and build/gds. The GDS files and
+``build/gds/tapox_column.regions`` (the reserved areas) are never committed.
+``doc/tapox_column.png`` shows the frame with the reserved areas in grey.
 
 .. image:: tapox_column.png
    :width: 160px
@@ -46,6 +47,10 @@ Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1
      - 27.0 by 57.4
      - two replica clamps on the clamp row, two replica cascodes, the 15-finger dummy load, and the
        references RN (W 0.69, 12 segments) and RV (W 1.41, 3 segments) above them
+   * - tapox_preamp
+     - 30.4 by 46.1, and 30.9 by 54.0 with the wires that reach its nets
+     - normal mirror (MDN, MON) in cross-quad, verify mirror (MDV, MOV) interdigitated in three
+       rows, the catches MCN and MCV, the output switches, the select logic and the settle switches
 
 The clamp follower and its two replicas are each drawn as three fingers of L 1 in one diffusion,
 the device in the middle and a dummy on each side whose gate, source and drain are tied to the
@@ -59,6 +64,26 @@ The references are bent by the generator (``snake 1``). Its ``l`` is the length 
 Magic extracts a little less than the sum of the segments, so the segment lengths are trimmed until
 the extracted lengths equal the schematic's: 12 segments of 35.51 um give 425.01 um, and 3 segments
 of 28.62 um give 85.2 um.
+
+The normal mirror of the preamp splits MDN and MON into two halves of W 3.5 (L 7), which merge
+again in LVS. Two rows of three fingers hold one half of each at their ends, with a dummy tied to
+VDD between them. The rows are mirrored, so the halves of MDN and of MON lie on the diagonals of a
+cross-quad, and every half has the ring on its outer side and the dummy on its inner side. A row of
+four fingers of L 7 does not fit the width of the area, and a dummy at a row end would share the
+drain column of SRN or XN and load it, so the dummies are not at the ends.
+
+The verify mirror is built from ten units of W 2, L 2 for each of MDV and MOV. The units form ABBA
+groups (MDV, MOV, MOV, MDV) that share their VDD columns, two groups in each of the two lower rows
+and one in the upper row, with a dummy tied to SRV at each row end. Each group has its own
+centroid, so the mirror is common-centroid in both directions. Every gate of the rows is on SRV,
+and the six dummies add 24 um2 of gate area to the 80 um2 of the mirror. MCV (W 15, drawn as ten
+fingers of W 1.5) sits beside the short row on the XV line.
+
+Above the mirrors, the switch row holds the verify T-switch (MVN1, MVN2, MVP1 and MVP2, the last two
+sharing their VM column), its guard MVG, the normal transmission gate (MNN, MNP) and MCN. SN runs
+along the upper track of that row. The select logic sits above the switch row, far from SN, and its
+outputs come down to the switch gates on metal2 after running on metal3 tracks 5.7 um to 7.3 um
+above SN. The settle switches and their inverter sit between SRN and SRV.
 
 Floorplan
 ---------
@@ -98,14 +123,17 @@ ends exactly at the column's edges so that it joins its neighbour.
      - 1.2 to 17.1
      - 7.5 to 27.0
      -
-   * - preamp, reserved
+   * - tapox_preamp
      - 17.6 to 48.0
      - 7.5 to 53.6
-     -
+     - (17.6, 7.5), not placed yet
    * - control channel
      - 0 to 48.0
      - 0 to 7.0
      -
+
+Outside its area, the preamp's cell holds only wires of its own nets: its lanes and its share of
+the VDD and VSS rails in the channel, SRN, SRV and CLE up to y 54.1, and SN out to x 17.1.
 
 The area left of the reference branch between the program block and the array (x 1.2 to 20.6,
 y 74 to 111) holds only the bitline. The word lines start above the reference branch, so no
@@ -166,6 +194,10 @@ Vertical lines:
      - metal2, 0.26 wide
      - 4.2
      - 57.5 to 216.0, the part below 63.0 inside the clamp
+   * - CLE drop
+     - metal2, 0.26 wide
+     - 30.2
+     - 54.1 to 60.0, through the reference branch's clamp row
    * - VDD, VSS straps
      - metal4, 1.2 wide
      - 8.7, 10.5
@@ -184,19 +216,55 @@ The precharge, preamp and latch are drawn as cells of their own with the helpers
 signoff/column.toml. They must follow these rules:
 
 * Each block stays inside its reserved area and uses metal1 to metal3. Metal4 is free for them
-  except the two supply straps.
+  except the two supply straps. Only wires of the block's own nets leave the area, to reach them at
+  the clamp row's lower edge, at the edge of the neighbouring area or in the channel.
 * The sense nets end on metal2 at the lower edge of the clamp row (y 54.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
-  below.
+  below. CLE ends there too, at x 30.2, on the frame's drop from the clamp row's CLE rail.
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
 * Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
   precharge, the SN capacitor in the preamp) must keep clear of the straps, which occupy x 8.1 to
   11.1 on metal4.
 * SN reaches the preamp by a metal2 jog to the right inside the precharge area, under no control
-  line.
+  line. The jog is 0.26 wide at y 37.2 and ends at the precharge area's right edge (x 17.1), where
+  the preamp's SN line starts.
+* The latch also needs SRN, for the gate of its gain-stage bias MGBP. No track is reserved for it
+  yet.
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.
 * x 0 to 1.2 stays free for the PD and INHB lanes.
+
+The preamp's pins, in column coordinates with the cell placed at (17.6, 7.5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position
+   * - SN
+     - metal2, 0.26 wide
+     - y 37.2, from x 17.1 into the switch row
+   * - SRN, SRV
+     - metal2, 0.26 wide
+     - x 38.045 and 44.245, ending at y 54.1
+   * - CLE
+     - metal2, 0.26 wide
+     - x 30.2, ending at y 54.1
+   * - RANGE, SETTLE, VMID
+     - via2 from metal2 lanes
+     - (18.1, 4.8), (18.6, 4.0), (19.1, 6.4)
+   * - VSS
+     - via3 from metal4 straps 0.8 wide
+     - (25.6, 0.6) and (39.6, 0.6)
+   * - VDD
+     - via3 from metal4 straps 0.8 wide
+     - (29.1, 2.0) and (42.6, 2.0)
+
+The lanes run up the left edge of the preamp, beside the mirrors and never over them. SETTLE and
+VMID cross SRN once each, on metal3 at y 33.4 and 32.6, to reach the settle switches between SRN and
+SRV, and inside that block SETTLE and SETTLEB run at least 2.5 um from SRN and SRV. SETTLE only
+changes at wake.
 
 Once the column is complete, its labelled pins must equal the ports of spice/tapox_column.spice.
 The frame labels BL, X, SN, SRN and SRV as pins today, so that the drawn half can be compared with a
@@ -205,7 +273,7 @@ schematic of its own, and these labels lose their pin status then.
 Checks
 ------
 
-``signoff run signoff/column.toml`` checks the four drawn blocks, each against its own schematic
+``signoff run signoff/column.toml`` checks the five drawn blocks, each against its own schematic
 from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in seconds.
 
 .. list-table::
@@ -231,6 +299,10 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
      - clean
      - match
      - 1548.7
+   * - tapox_preamp
+     - clean
+     - match
+     - 1668.6
 
 Magic's extraction of the drawn half gives these wiring capacitances, against the estimated wire
 loads that spice/tapox_column.spice still carries:
@@ -253,6 +325,31 @@ loads that spice/tapox_column.spice still carries:
 
 The bitline carries about 1.7 fF of wiring in each bit cell, so the estimate is low by a factor of
 three. SN, SRN and SRV will grow by the wiring of the blocks below.
+
+The preamp's own extraction gives these wiring capacitances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted, preamp only (fF)
+     - largest coupling
+   * - SN
+     - 4.4
+     - 1.4 to VM, 0.3 to SELV and SELVB, 0.1 to SELN and SELNB
+   * - XN
+     - 8.9
+     - 2.3 to SRN
+   * - XV
+     - 18.9
+     - 3.6 to SRV
+   * - SRN, SRV
+     - 31.8, 51.9
+     - mostly to VDD, through the mirror gates
+
+XN and XV reach SN whenever their switch is closed, so the normal read sees about 13 fF of wiring
+on SN and the verify read about 27 fF (with VM), against the 3 fF estimate. The coupling of XN to
+SRN and of XV to SRV comes from the output lines that cross the mirror rows over the gates.
 
 The column frame itself is not listed in signoff/column.toml until the sense blocks are drawn.
 A schematic of the drawn half alone (the 16 cells, program block, clamp and reference branch, with
