@@ -39,8 +39,9 @@ proc verify_row {name x y nf} {
             xv { via1 $cx [expr {$y + 0.5}]; lappend xv $cx }
         }
     }
-    via1 [sd_x $name [expr {$nf - 1}]] $y
 
+    # the last SRV column lies under the SRV lane
+    via1 [sd_x $name [expr {$nf - 1}]] $y
     lassign [strap_tap $name left] sx
     via1 $sx [expr {$y - 0.5}]
     wire metal2 0.26 $sx [expr {$y - 0.5}] [lindex $vdd end] [expr {$y - 0.5}]
@@ -52,7 +53,7 @@ proc verify_row {name x y nf} {
 # order ab puts A on the left
 proc normal_row {name x y order} {
     device $name sky130_fd_pr__pfet_01v8_lvt $x $y w 3.5 l 7 nf 3 guard 1
-    foreach side {left top bottom} { lassign [strap_tap $name $side] sx sy }
+    foreach side {left top bottom} { strap_tap $name $side }
 
     # dummy gate to the ring, both dummy columns to the left strap
     lassign [lindex [gates $name top] 1] dx dy
