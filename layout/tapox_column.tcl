@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-foreach block {bitcell prog clamp refbranch} { source [file join $root layout tapox_$block.tcl] }
+foreach block {bitcell prog clamp refbranch preamp} { source [file join $root layout tapox_$block.tcl] }
 
 # floorplan of one column, origin at its lower left corner
 set column(width) 48.0
@@ -27,7 +27,7 @@ proc place {cell x y} {
 }
 
 proc draw_column {} {
-    global column bitcell prog clamp refbranch
+    global column bitcell prog clamp refbranch preamp region
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -66,6 +66,11 @@ proc draw_column {} {
     }
     via3 $column(vdd_x) [expr {$cy + $clamp(vdd_y)}]
     via3 $column(vss_x) [expr {$cy + $clamp(vss_y)}]
+
+    # CLE down through the reference branch's clamp row to the preamp
+    set cle_x [expr {[lindex $region(preamp) 0] + $preamp(cle_x)}]
+    via2 $cle_x [expr {$cy + $clamp(cle_y)}]
+    bar metal2 0.26 $cle_x [expr {$cy + $clamp(bottom)}] $cle_x [expr {$cy + $clamp(cle_y)}]
 
     # VRL over the top of the references
     set vrl_y [expr {$cy + 52.2}]
@@ -124,7 +129,7 @@ units internal
 snap internal
 
 set failed 0
-foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch} {
+foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch tapox_preamp} {
     load $cell -silent
     draw_[string range $cell 6 end]
     incr failed [drc_report $cell]
