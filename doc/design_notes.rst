@@ -210,3 +210,15 @@ by 40 to 60 mV, more than the gain stage could take. The reset is now an lvt NMO
 lvt PMOS of W 8, the SH switch lvt as well, and SH holds on 18 fF. The clamp drain is precharged
 by an NMOS follower from VDD instead of a PMOS switch, so it starts a threshold below VDD, within
 about 0.1 V of VMID at every corner, and little charge moves at E1.
+
+Program pull-down over 1.98 V
+-----------------------------
+
+At ff_hot and fs_cold VDD is 1.98 V, so every thin device with one terminal on each rail sits at
+the limit and nothing may lift a node above VDD. After the sense path was revised, the column
+supply no longer rose during the VPP edge, and only one pair exceeded 1.9799 V: the gate and
+source of the program pull-down, at 1.980005 V. Its gate is driven to VDD, and the program current
+of 0.5 mA through its channel lifts its drain, which pulls the gate up through the gate-drain
+capacitance. The pull-down is now an nfet_g5v0d10v5 (W 28, L 0.5, four fingers, about 160 Ohm,
+80 mV at 0.5 mA), which is not a thin-oxide device and takes the program current with margin.
+The largest thin-oxide stress at ff_hot is then 1.9796 V.

@@ -146,8 +146,10 @@ reviewed again before it was built (H1 to L2 below).
    * - D5
      - medium
      - Thin-oxide stress 1.9807 V at ff_hot and fs_cold: VDD rose during the VPP edge.
-     - See the design notes.
-     - program
+     - With the revised sense path VDD no longer rose, but the program pull-down, its gate at VDD,
+       still reached 1.980005 V while the program current lifted its drain. It is now an
+       nfet_g5v0d10v5 of W 28 (160 Ohm), and every thin device stays at or under VDD.
+     - program (1.9796 V at ff_hot)
    * - D6
      - medium
      - CI took 26 minutes; readback at ss_cold alone 14 minutes.
