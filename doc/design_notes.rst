@@ -222,3 +222,61 @@ of 0.5 mA through its channel lifts its drain, which pulls the gate up through t
 capacitance. The pull-down is now an nfet_g5v0d10v5 (W 28, L 0.5, four fingers, about 160 Ohm,
 80 mV at 0.5 mA), which is not a thin-oxide device and takes the program current with margin.
 The largest thin-oxide stress at ff_hot is then 1.9796 V.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with cold, low supply and high passives, and fast ones
+with hot, high supply and low passives. The short benches were also run at the crossings of those
+ranges with ``make crossings`` (``signoff run scripts/crossings.toml``, schematic, on 2026-12-20,
+after the sense path was revised): ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, ss at -40 C and
+1.62 V with resistors and capacitors low, and ff at 85 C and 1.98 V with them high. Every row held,
+so no block was mended and no crossing became a row of the CI configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss, -40 C, 1.98 V
+     - ff, 85 C, 1.62 V
+     - ss, passives low
+     - ff, passives high
+   * - normal trip (kOhm)
+     - 158.2
+     - 137.5
+     - 128.2
+     - 175.8
+   * - verify trip (kOhm)
+     - 14.41
+     - 14.58
+     - 12.09
+     - 17.17
+   * - 2 kOhm current over verify trip current
+     - 1.675
+     - 1.893
+     - 1.471
+     - 2.164
+   * - thin-oxide stress under the pulse (V)
+     - 1.9797
+     - 1.6196
+     - 1.6197
+     - 1.9797
+   * - read-level buffer phase margin (deg)
+     - 54.7
+     - 58.3
+     - 54.4
+     - 58.4
+   * - start-up
+     - 1
+     - 1
+     - 1
+     - 1
+   * - preamp offset (mV, stretch)
+     - -0.02
+     - -0.96
+     - -0.09
+     - -1.07
+
+The lowest limit ratio, 1.471, comes with low resistors at ss and -40 C, where the clamp carries
+the least current into a 2 kOhm cell while the verify reference resistor is at its lowest. The
+readback and access benches, which hold the whole macro, were not run at the crossings.
