@@ -298,3 +298,94 @@ proc drop {x from to} {
     wire metal1 0.29 $x $from $x $to
     via12 $x $to
 }
+
+# single-finger sizes from the generator: half width of the ringed cell, offset of its side stripe
+proc half_width {l} {
+    return [expr {0.98 + $l / 2.0}]
+}
+
+proc stripe {l} {
+    return [expr {0.715 + $l / 2.0}]
+}
+
+# inverter with the PMOS above the NMOS, gate contacts facing each other; the PMOS ring top
+# is at top and the NMOS ring bottom at bottom, so inverters of a row share their rails
+proc inverter {name x top bottom pgen pw pl ngen nw nl} {
+    global inv
+    set yp [expr {$top - $pw / 2.0 - 0.655}]
+    set yn [expr {$bottom + $nw / 2.0 + 0.63}]
+    device ${name}p sky130_fd_pr__$pgen $x $yp w $pw l $pl nf 1 guard 1 topc 0
+    device ${name}n sky130_fd_pr__$ngen $x $yn w $nw l $nl nf 1 guard 1 botc 0
+    lassign [lindex [gates ${name}p bottom] 0] gx gpy
+    lassign [lindex [gates ${name}n top] 0] gx gny
+    wire metal1 0.23 $x $gpy $x $gny
+    wire metal1 0.23 [sd_x ${name}p 0] [sd_y ${name}p 0] [sd_x ${name}p 0] $top
+    wire metal1 0.23 [sd_x ${name}n 0] [sd_y ${name}n 0] [sd_x ${name}n 0] $bottom
+    strap_tap ${name}p top
+    strap_tap ${name}n bottom
+    set dx [sd_x ${name}p 1]
+    via1 $dx [sd_y ${name}p 1]
+    via1 $dx [sd_y ${name}n 1]
+    wire metal2 0.26 $dx [sd_y ${name}p 1] $dx [sd_y ${name}n 1]
+    set inv($name,x) $x
+    set inv($name,out) $dx
+    set inv($name,p) [sd_y ${name}p 1]
+    set inv($name,n) [sd_y ${name}n 1]
+}
+
+# output of inverter a to the gate of inverter b, along y between the gate contacts
+proc link {a b y} {
+    global inv
+    set xa $inv($a,out)
+    set xb $inv($b,x)
+    if {$xa < $xb} {
+        set xv [expr {$xb - 0.45}]
+    } else {
+        set xv [expr {$inv($b,out) + 0.45}]
+    }
+    wire metal2 0.26 $xa $y $xv $y
+    via1 $xv $y
+    rect metal1 [expr {$xv - 0.16}] [expr {$y - 0.16}] [expr {$xv + 0.16}] [expr {$y + 0.16}]
+    wire metal1 0.23 $xv $y $xb $y
+}
+
+# a row of inverters, each given as {name pgen pw pl ngen nw nl}, from x to the right.
+# Equal neighbours share the side of their rings, where the contacts then coincide; unequal
+# ones abut, because a shared side with contacts at different heights breaks licon spacing.
+# Returns the bottom rail and the y between the gate contacts
+proc inverter_row {cells x top} {
+    set pw 0
+    set nw 0
+    foreach cell $cells {
+        lassign $cell name pgen p pl ngen n nl
+        set pw [expr {max($pw, $p)}]
+        set nw [expr {max($nw, $n)}]
+    }
+    set bottom [expr {$top - $pw - $nw - 3.5}]
+    set left $x
+    set previous ""
+    foreach cell $cells {
+        lassign $cell name pgen p pl ngen n nl
+        set size [lrange $cell 1 end]
+        if {$previous eq ""} {
+            set x [expr {$x + [half_width $pl]}]
+        } elseif {$size eq $previous} {
+            set x [expr {$x + 2 * [stripe $pl]}]
+        } else {
+            set x [expr {$x + [half_width [lindex $previous 2]] + [half_width $pl]}]
+        }
+        inverter $name $x $top $bottom $pgen $p $pl $ngen $n $nl
+        set previous $size
+    }
+    set right [expr {$x + [half_width [lindex $previous 2]] - 0.3}]
+    set left [expr {$left + 0.3}]
+    wire metal1 0.29 $left $top $right $top
+    wire metal1 0.29 $left $bottom $right $bottom
+    return [list $bottom [expr {($top - $pw - 0.795 + $bottom + $nw + 0.75) / 2.0}]]
+}
+
+# via3 onto the end of a metal3 wire
+proc via3_landed {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via3 $x $y
+}

@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-foreach block {bitcell prog clamp refbranch} { source [file join $root layout tapox_$block.tcl] }
+foreach block {bitcell prog clamp refbranch precharge} { source [file join $root layout tapox_$block.tcl] }
 
 # floorplan of one column, origin at its lower left corner
 set column(width) 48.0
@@ -124,7 +124,7 @@ units internal
 snap internal
 
 set failed 0
-foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch} {
+foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch tapox_precharge} {
     load $cell -silent
     draw_[string range $cell 6 end]
     incr failed [drc_report $cell]
