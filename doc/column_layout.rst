@@ -5,7 +5,8 @@ One column of Tapox is drawn by the Magic Tcl script ``layout/tapox_column.tcl``
 placed by the kit's own generator (``magic::gencell sky130::...``) and wired by explicit
 coordinates. The script draws each leaf block as a cell of its own, then the column frame that
 places the blocks, runs the word lines, the bitline, the supplies and the control lines, and leaves
-room for the precharge, preamp and latch, which are not drawn yet. ``make layout`` writes every
+room for the sense blocks. The precharge is drawn as a cell of its own but not yet placed in the
+frame; the preamp and latch are not drawn yet. ``make layout`` writes every
 cell from scratch into build/mag and build/gds. The GDS files and ``build/gds/tapox_column.regions``
 (the reserved areas) are never committed. ``doc/tapox_column.png`` shows the frame with the reserved
 areas in grey.
@@ -23,7 +24,8 @@ schematics give the total width, so a device of W 14 with nf 2 is generated with
 Drawn blocks
 ------------
 
-Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1 straps.
+Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1 straps. Equal
+devices side by side in an inverter row share one side of their rings.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +48,10 @@ Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1
      - 27.0 by 57.4
      - two replica clamps on the clamp row, two replica cascodes, the 15-finger dummy load, and the
        references RN (W 0.69, 12 segments) and RV (W 1.41, 3 segments) above them
+   * - tapox_precharge
+     - 15.9 by 16.45
+     - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
+       3 um hold capacitor CH on the left, and the two delay chains in two inverter rows below
 
 The clamp follower and its two replicas are each drawn as three fingers of L 1 in one diffusion,
 the device in the middle and a dummy on each side whose gate, source and drain are tied to the
@@ -59,6 +65,12 @@ The references are bent by the generator (``snake 1``). Its ``l`` is the length 
 Magic extracts a little less than the sum of the segments, so the segment lengths are trimmed until
 the extracted lengths equal the schematic's: 12 segments of 35.51 um give 425.01 um, and 3 segments
 of 28.62 um give 85.2 um.
+
+The delay chains of the precharge are drawn with ``inverter_row`` from ``layout/lib.tcl``. Each
+inverter has its PMOS above its NMOS with the gate contacts facing each other, the PMOS rings
+aligned on a VDD rail at the top of the row and the NMOS rings on a VSS rail at the bottom. Equal
+neighbours share one side of their rings, unequal ones abut. ``link`` joins an output to the next
+gate between the gate contacts, in either direction along the row.
 
 Floorplan
 ---------
@@ -90,13 +102,13 @@ ends exactly at the column's edges so that it joins its neighbour.
      - 20.6 to 47.6
      - 54.0 to 111.3
      - (21.2, 59.0)
-   * - precharge, reserved
+   * - tapox_precharge
      - 1.2 to 17.1
-     - 27.5 to 53.6
-     -
+     - 37.65 to 54.1
+     - (0, 0), drawn in column coordinates
    * - latch, reserved
      - 1.2 to 17.1
-     - 7.5 to 27.0
+     - 7.5 to 37.15
      -
    * - preamp, reserved
      - 17.6 to 48.0
@@ -198,6 +210,51 @@ signoff/column.toml. They must follow these rules:
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.
 * x 0 to 1.2 stays free for the PD and INHB lanes.
 
+The precharge ends X and SN in metal2 exactly at y 54.1, so they join the clamp's lines without a
+piece in the frame. Its other pins are at its lower edge (y 37.65), where the latch continues them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - layer
+     - x
+     - use
+   * - PRE
+     - metal2
+     - 1.5
+     - lane from the channel, to the follower gate and the delay chain
+   * - AZ
+     - metal2
+     - 3.325
+     - delay chain output, to the latch's auto-zero switches
+   * - SH
+     - metal2
+     - 11.25
+     - held sense node, to the latch
+   * - SN
+     - metal2
+     - 13.8
+     - from the clamp through the whole block, to the latch
+   * - VMID
+     - metal3
+     - 16.8
+     - lane from the channel, to the reset switches and the latch
+   * - VDD, VSS
+     - metal4
+     - 8.7, 10.5
+     - pieces of the supply straps, 1.2 wide
+
+The PRE and VMID lanes cross the latch area, which must keep x 1.5 free in metal2 and x 16.8 free
+in metal3. SN leaves for the preamp in metal2 at y 41.0, from x 13.8 to the block's right edge at
+x 17.1, below the switches and under no control line. The frame adds the last 0.5 um to the preamp.
+The block draws its own pieces of the two straps, so that its supplies are whole when it is
+checked alone. They coincide with the frame's straps.
+
+SH is carried to the hold capacitor in metal3 over the follower and reaches its top plate in
+metal4 above the capacitor's bottom-plate contact. The capacitor's bottom plate is VSS and shields
+SH from the delay chain below it.
+
 Once the column is complete, its labelled pins must equal the ports of spice/tapox_column.spice.
 The frame labels BL, X, SN, SRN and SRV as pins today, so that the drawn half can be compared with a
 schematic of its own, and these labels lose their pin status then.
@@ -205,7 +262,7 @@ schematic of its own, and these labels lose their pin status then.
 Checks
 ------
 
-``signoff run signoff/column.toml`` checks the four drawn blocks, each against its own schematic
+``signoff run signoff/column.toml`` checks the five drawn blocks, each against its own schematic
 from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in seconds.
 
 .. list-table::
@@ -231,6 +288,10 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
      - clean
      - match
      - 1548.7
+   * - tapox_precharge
+     - clean
+     - match
+     - 261.6
 
 Magic's extraction of the drawn half gives these wiring capacitances, against the estimated wire
 loads that spice/tapox_column.spice still carries:

@@ -350,8 +350,9 @@ proc link {a b y} {
 }
 
 # a row of inverters, each given as {name pgen pw pl ngen nw nl}, from x to the right.
-# Equal neighbours share the side of their rings, where the contacts then coincide; unequal
-# ones abut, because a shared side with contacts at different heights breaks licon spacing.
+# Equal neighbours share the side of their rings, where the contacts then coincide. Unequal
+# ones abut: their shared side would break licon spacing, and dropping its contacts with glc 0
+# makes gencell regenerate a cell that other instances already use.
 # Returns the bottom rail and the y between the gate contacts
 proc inverter_row {cells x top} {
     set pw 0

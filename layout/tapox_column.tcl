@@ -18,8 +18,8 @@ set column(vss_x) 10.5
 set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
 
 # room left for the blocks drawn later, as x1 y1 x2 y2
-set region(latch) {1.2 7.5 17.1 27.0}
-set region(precharge) {1.2 27.5 17.1 53.6}
+set region(latch) {1.2 7.5 17.1 37.15}
+set region(precharge) {1.2 37.65 17.1 53.6}
 set region(preamp) {17.6 7.5 48.0 53.6}
 
 proc place {cell x y} {
