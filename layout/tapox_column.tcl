@@ -5,29 +5,34 @@ foreach block {bitcell prog clamp refbranch precharge} { source [file join $root
 # floorplan of one column, origin at its lower left corner
 set column(width) 48.0
 set column(bl_x) 4.2
-set column(clamp_y) 59.0
-set column(prog_y) 68.4
-set column(array_y) 112.0
+set column(clamp_y) 83.0
+set column(prog_y) 92.4
+set column(array_y) 136.0
 set column(refbranch_x) 21.2
 set column(pd_x) 0.4
 set column(inhb_x) 0.9
 set column(vdd_x) 8.7
 set column(vss_x) 10.5
+set column(preamp_x) 17.6
 
 # metal3 channel along the bottom edge, shared with the neighbouring columns
 set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
 
 # room left for the blocks drawn later, as x1 y1 x2 y2
-set region(latch) {1.2 7.5 17.1 37.15}
-set region(precharge) {1.2 37.65 17.1 53.6}
-set region(preamp) {17.6 7.5 48.0 53.6}
+set region(latch) {1.2 7.5 17.1 61.15}
+set region(preamp) {17.6 7.5 48.0 77.6}
+
+proc channel_y {net} {
+    global column
+    foreach {name y line} $column(channel) { if {$name eq $net} { return $y } }
+}
 
 proc place {cell x y} {
     getcell $cell child 0 0 parent [iu $x] [iu $y]
 }
 
 proc draw_column {} {
-    global column bitcell prog clamp refbranch
+    global column bitcell prog clamp refbranch precharge
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -106,6 +111,17 @@ proc draw_column {} {
     via3 $column(vss_x) $vss_y
     rect metal4 [expr {$column(vdd_x) - 0.6}] 0 [expr {$column(vdd_x) + 0.6}] $top
     rect metal4 [expr {$column(vss_x) - 0.6}] 0 [expr {$column(vss_x) + 0.6}] $top
+
+    # sense blocks, drawn in column coordinates
+    place tapox_precharge 0 0
+    bar metal2 0.26 $precharge(right) $precharge(sn_jog_y) $column(preamp_x) $precharge(sn_jog_y)
+
+    # lanes of the precharge from the channel
+    set pre_y [channel_y PRE]
+    set vmid_y [channel_y VMID]
+    via2 $precharge(pre_x) $pre_y
+    bar metal2 0.26 $precharge(pre_x) $pre_y $precharge(pre_x) $precharge(bottom)
+    bar metal3 0.3 $precharge(vmid_x) $vmid_y $precharge(vmid_x) $precharge(bottom)
 
     # sense nets at the lower edge of the clamp row, for the blocks below
     set edge [expr {$cy + $clamp(bottom) + 0.2}]

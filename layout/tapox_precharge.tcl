@@ -1,14 +1,14 @@
 set precharge(left) 1.2
 set precharge(right) 17.1
-set precharge(top) 53.6
-set precharge(edge) 54.1
+set precharge(top) 77.6
+set precharge(edge) 78.1
 set precharge(x_x) 8.4
 set precharge(sn_x) 13.8
 set precharge(pre_x) 1.5
 set precharge(vmid_x) 16.8
 set precharge(vdd_x) 8.7
 set precharge(vss_x) 10.5
-set precharge(sn_jog_y) 41.0
+set precharge(sn_jog_y) 65.0
 
 proc draw_precharge {} {
     global precharge inv
@@ -16,7 +16,7 @@ proc draw_precharge {} {
     set vss_x $precharge(vss_x)
 
     # delay chains: PRE to RSTB and RST in the upper row, RST to AZ back along the lower one
-    set top1 48.5
+    set top1 72.5
     lassign [inverter_row {
         {mi pfet_01v8 0.84 0.15 nfet_01v8 0.42 0.15}
         {md1 pfet_01v8 0.42 1 nfet_01v8 0.42 1}
@@ -57,7 +57,7 @@ proc draw_precharge {} {
 
     # PRE from the left lane to the chain and to the follower gate
     set pre_x $precharge(pre_x)
-    set pre_y 49.6
+    set pre_y 73.6
     bar metal2 0.26 $pre_x $bottom $pre_x $pre_y
     set xv [expr {$inv(mi,x) - 0.45}]
     wire metal2 0.26 $pre_x $mid1 $xv $mid1
@@ -71,23 +71,23 @@ proc draw_precharge {} {
     set precharge(az_x) $az_x
 
     # follower MD, drain to VDD, source on X straight below the clamp
-    device md sky130_fd_pr__nfet_01v8 [expr {$precharge(x_x) - 0.22}] 51.3 w 2 l 0.15 nf 1 guard 1 topc 0
+    device md sky130_fd_pr__nfet_01v8 [expr {$precharge(x_x) - 0.22}] 75.3 w 2 l 0.15 nf 1 guard 1 topc 0
     set sy [sd_y md 0]
     via1 $precharge(x_x) [expr {$sy + 0.5}]
     bar metal2 0.26 $precharge(x_x) [expr {$sy + 0.5}] $precharge(x_x) $precharge(edge)
-    via12 [sd_x md 0] 51.4
-    wire metal3 0.5 [sd_x md 0] 51.4 $vdd_x 51.4
-    via3_landed $vdd_x 51.4
+    via12 [sd_x md 0] 75.4
+    wire metal3 0.5 [sd_x md 0] 75.4 $vdd_x 75.4
+    via3_landed $vdd_x 75.4
     lassign [lindex [gates md bottom] 0] gx gy
     wire metal2 0.26 $pre_x $pre_y 7.6 $pre_y
     via1 7.6 $pre_y
     path metal1 0.23 7.6 $pre_y 7.6 $gy $gx $gy
     lassign [strap_tap md right] sx y1 sx y2
-    path metal1 0.29 $sx $y1 $sx 49.6 $vss_x 49.6
-    via12 $vss_x 49.6
+    path metal1 0.29 $sx $y1 $sx 73.6 $vss_x 73.6
+    via12 $vss_x 73.6
 
     # switches, PMOS row: MHP (SN to SH) and MRP (SN to VMID) share a ring side
-    set py 51.45
+    set py 75.45
     device mhp sky130_fd_pr__pfet_01v8_lvt 11.06 $py w 2 l 0.35 nf 1 guard 1 topc 0
     device mrp sky130_fd_pr__pfet_01v8_lvt 13.8 $py w 2 l 0.35 nf 4 guard 1 topc 0
     lassign [lindex [gates mhp bottom] 0] x rstb_y
@@ -97,7 +97,7 @@ proc draw_precharge {} {
     wire metal1 0.23 $rstb_x $rstb_y $x $rstb_y
 
     # switches, NMOS row, tops aligned so that one bar takes RST
-    set ny 46.4
+    set ny 70.4
     device mrn sky130_fd_pr__nfet_01v8_lvt 13.58 $ny w 2 l 0.15 nf 1 guard 1 botc 0
     device mhn sky130_fd_pr__nfet_01v8_lvt 11.47 [expr {$ny + 0.5}] w 1 l 0.15 nf 1 guard 1 botc 0
     lassign [lindex [gates mrn top] 0] x rst_bar
@@ -108,7 +108,7 @@ proc draw_precharge {} {
     # SN down the whole block, with the switch columns joined to it
     set sn_x $precharge(sn_x)
     bar metal2 0.26 $sn_x $bottom $sn_x $precharge(edge)
-    set sn_y 50.9
+    set sn_y 74.9
     foreach column {0 2 4} { via1 [sd_x mrp $column] $sn_y }
     via1 [sd_x mhp 1] $sn_y
     wire metal2 0.26 [sd_x mhp 1] $sn_y [sd_x mrp 4] $sn_y
@@ -120,7 +120,7 @@ proc draw_precharge {} {
 
     # VMID from its metal3 lane on the right
     set vmid_x $precharge(vmid_x)
-    set vy 52.0
+    set vy 76.0
     foreach column {1 3} { via12 [sd_x mrp $column] $vy }
     wire metal3 0.3 [sd_x mrp 1] $vy $vmid_x $vy
     set y [expr {[sd_y mrn 0] + 0.8}]
@@ -129,22 +129,22 @@ proc draw_precharge {} {
     bar metal3 0.3 $vmid_x $bottom $vmid_x $vy
 
     # SH on metal3 over the follower to the hold capacitor
-    device ch sky130_fd_pr__cap_mim_m3_1 4.3 51.0 w 3 l 3
+    device ch sky130_fd_pr__cap_mim_m3_1 4.3 75.0 w 3 l 3
     set sh_x [sd_x mhn 0]
-    set sh_y 52.2
+    set sh_y 76.2
     via12 [sd_x mhp 0] $sh_y
     set y [expr {[sd_y mhn 0] + 0.3}]
     via12 $sh_x $y
     wire metal3 0.3 $sh_x $y $sh_x $sh_y
     wire metal3 0.5 $sh_x $sh_y 7.4 $sh_y
     via3_landed 7.4 $sh_y
-    path metal4 0.3 7.4 $sh_y 7.4 53.35 3.3 53.35 3.3 52.0
+    path metal4 0.3 7.4 $sh_y 7.4 77.35 3.3 77.35 3.3 76.0
     bar metal2 0.26 $sh_x $bottom $sh_x $y
     set precharge(sh_x) $sh_x
 
     # capacitor bottom plate to VSS
-    wire metal3 0.3 6.5 49.6 $vss_x 49.6
-    via3_landed $vss_x 49.6
+    wire metal3 0.3 6.5 73.6 $vss_x 73.6
+    via3_landed $vss_x 73.6
 
     # switch rings
     lassign [strap_tap mrp top] x1 ry
