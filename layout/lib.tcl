@@ -390,3 +390,39 @@ proc via3_landed {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     via3 $x $y
 }
+
+# two-input NAND in the inverter style: input a at x, b one shared ring side to the right.
+# The NMOS stack runs out, a, mid, b, VSS from left to right, so mid is a short bridge
+# and out is the left column, joined to the PMOS pair above by metal2 along the PMOS row
+proc nand {name x top bottom} {
+    global inv
+    set xb [expr {$x + 2 * [stripe 0.15]}]
+    set yp [expr {$top - 0.42 - 0.655}]
+    set yn [expr {$bottom + 0.42 + 0.63}]
+    foreach {side cx} [list a $x b $xb] {
+        device ${name}${side}p sky130_fd_pr__pfet_01v8 $cx $yp w 0.84 l 0.15 nf 1 guard 1 topc 0
+        device ${name}${side}n sky130_fd_pr__nfet_01v8 $cx $yn w 0.84 l 0.15 nf 1 guard 1 botc 0
+        lassign [lindex [gates ${name}${side}p bottom] 0] gx gpy
+        lassign [lindex [gates ${name}${side}n top] 0] gx gny
+        wire metal1 0.23 $cx $gpy $cx $gny
+        strap_tap ${name}${side}p top
+        strap_tap ${name}${side}n bottom
+    }
+    set py [sd_y ${name}ap 0]
+    set ny [sd_y ${name}an 0]
+    wire metal1 0.23 [sd_x ${name}ap 1] $py [sd_x ${name}ap 1] $top
+    wire metal1 0.23 [sd_x ${name}bp 0] $py [sd_x ${name}bp 0] $top
+    wire metal1 0.23 [sd_x ${name}bn 1] $ny [sd_x ${name}bn 1] $bottom
+    wire metal1 0.23 [sd_x ${name}an 1] $ny [sd_x ${name}bn 0] $ny
+    set out [sd_x ${name}ap 0]
+    via1 $out $py
+    via1 $out $ny
+    via1 [sd_x ${name}bp 1] $py
+    wire metal2 0.26 $out $ny $out $py
+    wire metal2 0.26 $out $py [sd_x ${name}bp 1] $py
+    set inv($name,x) $x
+    set inv($name,xb) $xb
+    set inv($name,out) $out
+    set inv($name,p) $py
+    set inv($name,n) $ny
+}

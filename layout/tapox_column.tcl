@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-foreach block {bitcell prog clamp refbranch precharge} { source [file join $root layout tapox_$block.tcl] }
+foreach block {bitcell prog clamp refbranch precharge latch} { source [file join $root layout tapox_$block.tcl] }
 
 # floorplan of one column, origin at its lower left corner
 set column(width) 48.0
@@ -19,7 +19,6 @@ set column(preamp_x) 17.6
 set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
 
 # room left for the blocks drawn later, as x1 y1 x2 y2
-set region(latch) {1.2 7.5 17.1 61.15}
 set region(preamp) {17.6 7.5 48.0 77.6}
 
 proc channel_y {net} {
@@ -32,7 +31,7 @@ proc place {cell x y} {
 }
 
 proc draw_column {} {
-    global column bitcell prog clamp refbranch precharge
+    global column bitcell prog clamp refbranch precharge latch
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -116,12 +115,28 @@ proc draw_column {} {
     place tapox_precharge 0 0
     bar metal2 0.26 $precharge(right) $precharge(sn_jog_y) $column(preamp_x) $precharge(sn_jog_y)
 
-    # lanes of the precharge from the channel
+    place tapox_latch 0 0
+
+    # PRE past the latch to the precharge
     set pre_y [channel_y PRE]
-    set vmid_y [channel_y VMID]
     via2 $precharge(pre_x) $pre_y
     bar metal2 0.26 $precharge(pre_x) $pre_y $precharge(pre_x) $precharge(bottom)
-    bar metal3 0.3 $precharge(vmid_x) $vmid_y $precharge(vmid_x) $precharge(bottom)
+
+    # latch to precharge, across the gap between them
+    foreach x [list $latch(sn_x) $latch(sh_x) $latch(az_x)] {
+        bar metal2 0.26 $x $latch(top) $x $precharge(bottom)
+    }
+    bar metal3 0.3 $latch(vmid_x) $latch(top) $latch(vmid_x) $precharge(bottom)
+
+    # latch to the channel and out of the column
+    foreach {net x} [list STB $latch(stb_x) VMID $latch(vmid_x)] {
+        set y [channel_y $net]
+        via2 $x $y
+        bar metal2 0.26 $x $y $x $latch(bottom)
+    }
+    bar metal2 0.26 $latch(dout_x) 0 $latch(dout_x) $latch(bottom)
+    pin DOUT metal2 $latch(dout_x) 0.2
+    bar metal3 0.3 $latch(right) $latch(srn_y) $column(preamp_x) $latch(srn_y)
 
     # sense nets at the lower edge of the clamp row, for the blocks below
     set edge [expr {$cy + $clamp(bottom) + 0.2}]
@@ -140,7 +155,7 @@ units internal
 snap internal
 
 set failed 0
-foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch tapox_precharge} {
+foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch tapox_precharge tapox_latch} {
     load $cell -silent
     draw_[string range $cell 6 end]
     incr failed [drc_report $cell]
