@@ -5,8 +5,8 @@ One column of Tapox is drawn by the Magic Tcl script ``layout/tapox_column.tcl``
 placed by the kit's own generator (``magic::gencell sky130::...``) and wired by explicit
 coordinates. The script draws each leaf block as a cell of its own, then the column frame that
 places the blocks, runs the word lines, the bitline, the supplies and the control lines, and leaves
-room for the sense blocks. The precharge is drawn as a cell of its own but not yet placed in the
-frame; the preamp and latch are not drawn yet. ``make layout`` writes every
+room for the sense blocks. The precharge and the latch are placed in the frame, and the preamp's
+area is reserved. ``make layout`` writes every
 cell from scratch into build/mag and build/gds. The GDS files and ``build/gds/tapox_column.regions``
 (the reserved areas) are never committed. ``doc/tapox_column.png`` shows the frame with the reserved
 areas in grey.
@@ -52,6 +52,12 @@ devices side by side in an inverter row share one side of their rings.
      - 15.9 by 16.45
      - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
        3 um hold capacitor CH on the left, and the two delay chains in two inverter rows below
+   * - tapox_latch
+     - 15.4 by 53.65
+     - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them, the
+       gain row (MGT, MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the
+       gain row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, two logic rows (the
+       four inverters, then the two NAND gates and the output buffer) and the bias PMOS MGBP
 
 The clamp follower and its two replicas are each drawn as three fingers of L 1 in one diffusion,
 the device in the middle and a dummy on each side whose gate, source and drain are tied to the
@@ -66,6 +72,24 @@ Magic extracts a little less than the sum of the segments, so the segment length
 the extracted lengths equal the schematic's: 12 segments of 35.51 um give 425.01 um, and 3 segments
 of 28.62 um give 85.2 um.
 
+The latch is drawn mirrored about x 9.6, the middle of the two supply straps, with the B half
+on the left and the A half on the right in the upper rows. The loads RLB and RLA are
+res_high_po of W 0.35 in six segments of 11.25 um, which Magic extracts as 63.99 um against the
+schematic's 64 um. Their outer ends are GB and GA, the inner ends VDD. The gain pair MGB and MGA
+is one finger each, side by side with a shared ring side, and SH and SN reach their gates on
+metal2 under the straps, 0.5 um apart, between the two capacitors. The capacitors keep the same
+orientation, so their bottom-plate contacts (LB, LA) are both on the right. LB and LA run down on
+metal4 at x 7.45 and 11.75, where no switching line runs, to the auto-zero switches and the input
+gates. MA is placed on the left because its gate is LB, and MB on the right, with the tail MT
+between them. The NAND gates of the set-reset
+latch are drawn by ``nand`` from ``layout/lib.tcl``, which places two inverter-style columns with
+a shared ring side. MGBP (nf 8, w 2.5) sits at the bottom with its gates joined along its lower
+edge, where SRN enters from the preamp.
+
+A MIM capacitor must keep 1.34 um from every metal3 shape that is not its own bottom plate
+(capm.11). The taps of GB and GA therefore drop from the top plates on metal4 and reach metal3
+only at y 51.6, below the capacitors.
+
 The delay chains of the precharge are drawn with ``inverter_row`` from ``layout/lib.tcl``. Each
 inverter has its PMOS above its NMOS with the gate contacts facing each other, the PMOS rings
 aligned on a VDD rail at the top of the row and the NMOS rings on a VSS rail at the bottom. Equal
@@ -76,7 +100,7 @@ Floorplan
 ---------
 
 Coordinates are in um from the lower left corner of the column. The column is 48.0 um wide and
-216.0 um high (10,368 um2). Eight columns abut at a pitch of 48.0 um, and every horizontal line
+240.0 um high (11,520 um2). Eight columns abut at a pitch of 48.0 um, and every horizontal line
 ends exactly at the column's edges so that it joins its neighbour.
 
 .. list-table::
@@ -88,31 +112,31 @@ ends exactly at the column's edges so that it joins its neighbour.
      - origin of the cell
    * - bit cell of word k (k = 0 to 15)
      - 3.095 to 8.895
-     - 112.0 + 6.5 k, 6.5 high
-     - (3.095, 112.0 + 6.5 k)
+     - 136.0 + 6.5 k, 6.5 high
+     - (3.095, 136.0 + 6.5 k)
    * - tapox_prog
      - 2.45 to 8.96
-     - 63.4 to 73.4
-     - (4.2, 68.4)
+     - 87.4 to 97.4
+     - (4.2, 92.4)
    * - tapox_clamp
      - 1.9 to 20.6
-     - 54.0 to 63.1
-     - (4.2, 59.0)
+     - 78.0 to 87.1
+     - (4.2, 83.0)
    * - tapox_refbranch
      - 20.6 to 47.6
-     - 54.0 to 111.3
-     - (21.2, 59.0)
+     - 78.0 to 135.3
+     - (21.2, 83.0)
    * - tapox_precharge
      - 1.2 to 17.1
-     - 37.65 to 54.1
+     - 61.65 to 78.1
      - (0, 0), drawn in column coordinates
-   * - latch, reserved
-     - 1.2 to 17.1
-     - 7.5 to 37.15
-     -
+   * - tapox_latch
+     - 1.7 to 17.1
+     - 7.5 to 61.15
+     - (0, 0), drawn in column coordinates
    * - preamp, reserved
      - 17.6 to 48.0
-     - 7.5 to 53.6
+     - 7.5 to 77.6
      -
    * - control channel
      - 0 to 48.0
@@ -120,7 +144,7 @@ ends exactly at the column's edges so that it joins its neighbour.
      -
 
 The area left of the reference branch between the program block and the array (x 1.2 to 20.6,
-y 74 to 111) holds only the bitline. The word lines start above the reference branch, so no
+y 98 to 135) holds only the bitline. The word lines start above the reference branch, so no
 switching line crosses the references.
 
 Horizontal lines, from one edge of the column to the other:
@@ -142,23 +166,23 @@ Horizontal lines, from one edge of the column to the other:
      - 0.5
    * - VSS, VDD (clamp row)
      - metal3
-     - 54.6, 55.4
+     - 78.6, 79.4
      - 0.5
    * - CLE, VCLN
      - metal3
-     - 60.0, 62.4
+     - 84.0, 86.4
      - 0.5
    * - VRL
      - metal3
-     - 111.2
+     - 135.2
      - 0.5
    * - VSS of word k
      - metal1
-     - 112.42 + 6.5 k
+     - 136.42 + 6.5 k
      - 0.23
    * - FGk, WSk
      - metal3
-     - 116.0 + 6.5 k, 117.39 + 6.5 k
+     - 140.0 + 6.5 k, 141.39 + 6.5 k
      - 0.5
 
 Vertical lines:
@@ -173,20 +197,20 @@ Vertical lines:
    * - PD, INHB
      - metal2, 0.26 wide
      - 0.4, 0.9
-     - 0 to 63.9, 0 to 73.9
+     - 0 to 87.9, 0 to 97.9
    * - BL
      - metal2, 0.26 wide
      - 4.2
-     - 57.5 to 216.0, the part below 63.0 inside the clamp
+     - 81.5 to 240.0, the part below 87.0 inside the clamp
    * - VDD, VSS straps
      - metal4, 1.2 wide
      - 8.7, 10.5
-     - 0 to 216.0
+     - 0 to 240.0
 
 The straps reach the channel and clamp-row rails through via3, and each word's VSS rail and the
 program block's supplies through stacked vias. PD and INHB leave the column at its lower edge
 towards the sequencer, and FNk is a metal2 label on the bit cell's fuse node at (6.095,
-115.25 + 6.5 k).
+139.25 + 6.5 k).
 
 Connecting the sense blocks
 ---------------------------
@@ -197,21 +221,21 @@ signoff/column.toml. They must follow these rules:
 
 * Each block stays inside its reserved area and uses metal1 to metal3. Metal4 is free for them
   except the two supply straps.
-* The sense nets end on metal2 at the lower edge of the clamp row (y 54.1): X at x 8.4, SN at
+* The sense nets end on metal2 at the lower edge of the clamp row (y 78.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
   below.
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
 * Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
-  precharge, the SN capacitor in the preamp) must keep clear of the straps, which occupy x 8.1 to
-  11.1 on metal4.
+  precharge, CCA and CCB in the latch, the SN capacitor in the preamp) must keep clear of the
+  straps, which occupy x 8.1 to 11.1 on metal4.
 * SN reaches the preamp by a metal2 jog to the right inside the precharge area, under no control
   line.
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.
 * x 0 to 1.2 stays free for the PD and INHB lanes.
 
-The precharge ends X and SN in metal2 exactly at y 54.1, so they join the clamp's lines without a
-piece in the frame. Its other pins are at its lower edge (y 37.65), where the latch continues them:
+The precharge ends X and SN in metal2 exactly at y 78.1, so they join the clamp's lines without a
+piece in the frame. Its other pins are at its lower edge (y 61.65), where the latch continues them:
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +269,7 @@ piece in the frame. Its other pins are at its lower edge (y 37.65), where the la
      - 8.7, 10.5
      - pieces of the supply straps, 1.2 wide
 
-The PRE and VMID lanes cross the latch area, which must keep x 1.5 free in metal2 and x 16.8 free
-in metal3. SN leaves for the preamp in metal2 at y 41.0, from x 13.8 to the block's right edge at
+SN leaves for the preamp in metal2 at y 65.0, from x 13.8 to the block's right edge at
 x 17.1, below the switches and under no control line. The frame adds the last 0.5 um to the preamp.
 The block draws its own pieces of the two straps, so that its supplies are whole when it is
 checked alone. They coincide with the frame's straps.
@@ -255,6 +278,44 @@ SH is carried to the hold capacitor in metal3 over the follower and reaches its 
 metal4 above the capacitor's bottom-plate contact. The capacitor's bottom plate is VSS and shields
 SH from the delay chain below it.
 
+The latch continues SN, SH and AZ at its upper edge (y 61.15) at the same x, and the frame
+draws the 0.5 um pieces between the two blocks. The frame also carries PRE from the channel to the
+precharge on metal2 at x 1.5, past the latch, which keeps that x free in metal2. VMID runs inside
+the latch on metal2 at x 16.8 and changes to metal3 at y 60.9, so that SRN can cross it on metal3
+and the capacitor CCA can reach x 16.48 on metal3. The latch's pins, in column coordinates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - layer
+     - position
+     - joined in the frame
+   * - SN, SH, AZ
+     - metal2
+     - x 13.8, 11.25, 3.325 at y 61.15
+     - metal2 up to the precharge at y 61.65
+   * - VMID
+     - metal3 at the top, metal2 at the bottom
+     - x 16.8 at y 61.15 and at y 7.5
+     - metal3 up to the precharge, via2 to the channel at y 6.4
+   * - STB
+     - metal2
+     - x 1.95 at y 7.5
+     - via2 to the channel at y 3.2
+   * - DOUT
+     - metal2
+     - x 14.3 at y 7.5
+     - metal2 down to the column's lower edge, labelled there
+   * - SRN
+     - metal3, 0.3 wide
+     - y 12.34 at x 17.1
+     - metal3 to x 17.6, where the preamp must bring SRN out at its left edge
+   * - VDD, VSS
+     - metal4
+     - x 8.7, 10.5
+     - pieces of the supply straps, 1.2 wide
+
 Once the column is complete, its labelled pins must equal the ports of spice/tapox_column.spice.
 The frame labels BL, X, SN, SRN and SRV as pins today, so that the drawn half can be compared with a
 schematic of its own, and these labels lose their pin status then.
@@ -262,7 +323,7 @@ schematic of its own, and these labels lose their pin status then.
 Checks
 ------
 
-``signoff run signoff/column.toml`` checks the five drawn blocks, each against its own schematic
+``signoff run signoff/column.toml`` checks the six drawn blocks, each against its own schematic
 from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in seconds.
 
 .. list-table::
@@ -292,6 +353,10 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
      - clean
      - match
      - 261.6
+   * - tapox_latch
+     - clean
+     - match
+     - 826.2
 
 Magic's extraction of the drawn half gives these wiring capacitances, against the estimated wire
 loads that spice/tapox_column.spice still carries:

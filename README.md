@@ -95,10 +95,10 @@ listed in signoff/pending, one row each, with its reason. CI prints that list.
 
 ## Layout
 
-The bit cell, the program block, the clamp and the reference branch are drawn in Magic Tcl from
-the kit's device generators and placed in a column frame that leaves room for the precharge,
-preamp and latch. signoff/column.toml checks each drawn block on its own, and all four pass DRC
-(the kit's KLayout deck and Magic's rules) and LVS. The column is 48.0 um by 216.0 um, of which
+The bit cell, the program block, the clamp, the reference branch, the precharge and the latch are
+drawn in Magic Tcl from the kit's device generators and placed in a column frame that leaves room
+for the preamp. signoff/column.toml checks each drawn block on its own, and all six pass DRC
+(the kit's KLayout deck and Magic's rules) and LVS. The column is 48.0 um by 240.0 um, of which
 the bit cell takes 5.8 um by 6.5 um. Its own specification row, and the extracted re-simulation
 in signoff/tapox.toml, wait for the other blocks. doc/column_layout.rst gives the floorplan and
 the rules for the blocks still to draw.
