@@ -76,8 +76,9 @@ The latch is drawn mirrored about x 9.6, the middle of the two supply straps, wi
 on the left and the A half on the right in the upper rows. The loads RLB and RLA are
 res_high_po of W 0.35 in six segments of 11.25 um, which Magic extracts as 63.99 um against the
 schematic's 64 um. Their outer ends are GB and GA, the inner ends VDD. The gain pair MGB and MGA
-is one finger each, side by side with a shared ring side, and SH and SN reach their gates on
-metal2 under the straps, 0.5 um apart, between the two capacitors. The capacitors keep the same
+is one finger each, side by side with a shared ring side. SH and SN reach their gates on metal2
+under the straps, between the two capacitors, with a VSS line on metal2 between them, so that the
+held SH does not follow SN (0.24 fF between the two as extracted). The capacitors keep the same
 orientation, so their bottom-plate contacts (LB, LA) are both on the right. LB and LA run down on
 metal4 at x 7.45 and 11.75, where no switching line runs, to the auto-zero switches and the input
 gates. MA is placed on the left because its gate is LB, and MB on the right, with the tail MT

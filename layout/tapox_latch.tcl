@@ -146,9 +146,12 @@ proc draw_latch {} {
     }
     via123 $vss_x $row_vss
 
-    # SN and SH from the upper edge, down between the capacitors to the gates
-    set sn_run 9.85
-    set sh_run 9.35
+    # SN and SH from the upper edge, down between the capacitors to the gates, with a VSS
+    # line between them that keeps the held SH from following SN
+    set sn_run 10.05
+    set sh_run 9.15
+    bar metal2 0.26 9.6 [expr {$gate_top + 0.5}] 9.6 59.8
+    via1 9.6 $ring_y
     bar metal2 0.26 $latch(sn_x) 60.1 $latch(sn_x) $latch(top)
     path metal2 0.26 $latch(sn_x) 60.1 $sn_run 60.1 $sn_run [expr {$gate_top + 0.3}]
     bar metal2 0.26 $latch(sh_x) 60.6 $latch(sh_x) $latch(top)
@@ -157,7 +160,7 @@ proc draw_latch {} {
     foreach {x name} [list $sn_run mga $sh_run mgb] {
         set gx [lindex [gates $name top] 0 0]
         via1 $x $y
-        rect metal1 [expr {$gx - 0.23}] [expr {$gate_top - 0.115}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect metal1 [expr {min($x - 0.13, $gx - 0.23)}] [expr {$gate_top - 0.115}] [expr {max($x + 0.13, $gx + 0.23)}] [expr {$y + 0.16}]
     }
 
     # AZB inverter left of the gain row
