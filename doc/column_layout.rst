@@ -5,11 +5,11 @@ One column of Tapox is drawn by the Magic Tcl script ``layout/tapox_column.tcl``
 placed by the kit's own generator (``magic::gencell sky130::...``) and wired by explicit
 coordinates. The script draws each leaf block as a cell of its own, then the column frame that
 places the blocks, runs the word lines, the bitline, the supplies and the control lines, and leaves
-room for the precharge, preamp and latch. The preamp is drawn and checked as a cell of its own but
-is not placed in the frame yet. The precharge and latch are not drawn yet. ``make layout`` writes
-every cell from scratch into build/mag and build/gds. The GDS files and
-``build/gds/tapox_column.regions`` (the reserved areas) are never committed.
-``doc/tapox_column.png`` shows the frame with the reserved areas in grey.
+room for the sense blocks. The precharge and the latch are placed in the frame, and the preamp's
+area is reserved. ``make layout`` writes every
+cell from scratch into build/mag and build/gds. The GDS files and ``build/gds/tapox_column.regions``
+(the reserved areas) are never committed. ``doc/tapox_column.png`` shows the frame with the reserved
+areas in grey.
 
 .. image:: tapox_column.png
    :width: 160px
@@ -24,7 +24,8 @@ schematics give the total width, so a device of W 14 with nf 2 is generated with
 Drawn blocks
 ------------
 
-Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1 straps.
+Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1 straps. Equal
+devices side by side in an inverter row share one side of their rings.
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +48,16 @@ Every device has its own guard ring, tied to VSS (VDD for a PMOS) through metal1
      - 27.0 by 57.4
      - two replica clamps on the clamp row, two replica cascodes, the 15-finger dummy load, and the
        references RN (W 0.69, 12 segments) and RV (W 1.41, 3 segments) above them
-   * - tapox_preamp
-     - 30.4 by 46.1, and 30.9 by 54.0 with the wires that reach its nets
-     - normal mirror (MDN, MON) in cross-quad, verify mirror (MDV, MOV) interdigitated in three
-       rows, the catches MCN and MCV, the output switches, the select logic and the settle switches
+   * - tapox_precharge
+     - 15.9 by 16.45
+     - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
+       3 um hold capacitor CH on the left, and the two delay chains in two inverter rows below
+   * - tapox_latch
+     - 15.4 by 53.65
+     - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them, the
+       gain row (MGT, MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the
+       gain row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, two logic rows (the
+       four inverters, then the two NAND gates and the output buffer) and the bias PMOS MGBP
 
 The clamp follower and its two replicas are each drawn as three fingers of L 1 in one diffusion,
 the device in the middle and a dummy on each side whose gate, source and drain are tied to the
@@ -65,31 +72,36 @@ Magic extracts a little less than the sum of the segments, so the segment length
 the extracted lengths equal the schematic's: 12 segments of 35.51 um give 425.01 um, and 3 segments
 of 28.62 um give 85.2 um.
 
-The normal mirror of the preamp splits MDN and MON into two halves of W 3.5 (L 7), which merge
-again in LVS. Two rows of three fingers hold one half of each at their ends, with a dummy tied to
-VDD between them. The rows are mirrored, so the halves of MDN and of MON lie on the diagonals of a
-cross-quad, and every half has the ring on its outer side and the dummy on its inner side. A row of
-four fingers of L 7 does not fit the width of the area, and a dummy at a row end would share the
-drain column of SRN or XN and load it, so the dummies are not at the ends.
+The latch is drawn mirrored about x 9.6, the middle of the two supply straps, with the B half
+on the left and the A half on the right in the upper rows. The loads RLB and RLA are
+res_high_po of W 0.35 in six segments of 11.25 um, which Magic extracts as 63.99 um against the
+schematic's 64 um. Their outer ends are GB and GA, the inner ends VDD. The gain pair MGB and MGA
+is one finger each, side by side with a shared ring side. SH and SN reach their gates on metal2
+under the straps, between the two capacitors, with a VSS line on metal2 between them, so that the
+held SH does not follow SN (0.24 fF between the two as extracted). The capacitors keep the same
+orientation, so their bottom-plate contacts (LB, LA) are both on the right. LB and LA run down on
+metal4 at x 7.45 and 11.75, where no switching line runs, to the auto-zero switches and the input
+gates. MA is placed on the left because its gate is LB, and MB on the right, with the tail MT
+between them. The NAND gates of the set-reset
+latch are drawn by ``nand`` from ``layout/lib.tcl``, which places two inverter-style columns with
+a shared ring side. MGBP (nf 8, w 2.5) sits at the bottom with its gates joined along its lower
+edge, where SRN enters from the preamp.
 
-The verify mirror is built from ten units of W 2, L 2 for each of MDV and MOV. The units form ABBA
-groups (MDV, MOV, MOV, MDV) that share their VDD columns, two groups in each of the two lower rows
-and one in the upper row, with a dummy tied to SRV at each row end. Each group has its own
-centroid, so the mirror is common-centroid in both directions. Every gate of the rows is on SRV,
-and the six dummies add 24 um2 of gate area to the 80 um2 of the mirror. MCV (W 15, drawn as ten
-fingers of W 1.5) sits beside the short row on the XV line.
+A MIM capacitor must keep 1.34 um from every metal3 shape that is not its own bottom plate
+(capm.11). The taps of GB and GA therefore drop from the top plates on metal4 and reach metal3
+only at y 51.6, below the capacitors.
 
-Above the mirrors, the switch row holds the verify T-switch (MVN1, MVN2, MVP1 and MVP2, the last two
-sharing their VM column), its guard MVG, the normal transmission gate (MNN, MNP) and MCN. SN runs
-along the upper track of that row. The select logic sits above the switch row, far from SN, and its
-outputs come down to the switch gates on metal2 after running on metal3 tracks 5.7 um to 7.3 um
-above SN. The settle switches and their inverter sit between SRN and SRV.
+The delay chains of the precharge are drawn with ``inverter_row`` from ``layout/lib.tcl``. Each
+inverter has its PMOS above its NMOS with the gate contacts facing each other, the PMOS rings
+aligned on a VDD rail at the top of the row and the NMOS rings on a VSS rail at the bottom. Equal
+neighbours share one side of their rings, unequal ones abut. ``link`` joins an output to the next
+gate between the gate contacts, in either direction along the row.
 
 Floorplan
 ---------
 
 Coordinates are in um from the lower left corner of the column. The column is 48.0 um wide and
-216.0 um high (10,368 um2). Eight columns abut at a pitch of 48.0 um, and every horizontal line
+240.0 um high (11,520 um2). Eight columns abut at a pitch of 48.0 um, and every horizontal line
 ends exactly at the column's edges so that it joins its neighbour.
 
 .. list-table::
@@ -101,42 +113,39 @@ ends exactly at the column's edges so that it joins its neighbour.
      - origin of the cell
    * - bit cell of word k (k = 0 to 15)
      - 3.095 to 8.895
-     - 112.0 + 6.5 k, 6.5 high
-     - (3.095, 112.0 + 6.5 k)
+     - 136.0 + 6.5 k, 6.5 high
+     - (3.095, 136.0 + 6.5 k)
    * - tapox_prog
      - 2.45 to 8.96
-     - 63.4 to 73.4
-     - (4.2, 68.4)
+     - 87.4 to 97.4
+     - (4.2, 92.4)
    * - tapox_clamp
      - 1.9 to 20.6
-     - 54.0 to 63.1
-     - (4.2, 59.0)
+     - 78.0 to 87.1
+     - (4.2, 83.0)
    * - tapox_refbranch
      - 20.6 to 47.6
-     - 54.0 to 111.3
-     - (21.2, 59.0)
-   * - precharge, reserved
+     - 78.0 to 135.3
+     - (21.2, 83.0)
+   * - tapox_precharge
      - 1.2 to 17.1
-     - 27.5 to 53.6
-     -
-   * - latch, reserved
-     - 1.2 to 17.1
-     - 7.5 to 27.0
-     -
-   * - tapox_preamp
+     - 61.65 to 78.1
+     - (0, 0), drawn in column coordinates
+   * - tapox_latch
+     - 1.7 to 17.1
+     - 7.5 to 61.15
+     - (0, 0), drawn in column coordinates
+   * - preamp, reserved
      - 17.6 to 48.0
-     - 7.5 to 53.6
-     - (17.6, 7.5), not placed yet
+     - 7.5 to 77.6
+     -
    * - control channel
      - 0 to 48.0
      - 0 to 7.0
      -
 
-Outside its area, the preamp's cell holds only wires of its own nets: its lanes and its share of
-the VDD and VSS rails in the channel, SRN, SRV and CLE up to y 54.1, and SN out to x 17.1.
-
 The area left of the reference branch between the program block and the array (x 1.2 to 20.6,
-y 74 to 111) holds only the bitline. The word lines start above the reference branch, so no
+y 98 to 135) holds only the bitline. The word lines start above the reference branch, so no
 switching line crosses the references.
 
 Horizontal lines, from one edge of the column to the other:
@@ -158,23 +167,23 @@ Horizontal lines, from one edge of the column to the other:
      - 0.5
    * - VSS, VDD (clamp row)
      - metal3
-     - 54.6, 55.4
+     - 78.6, 79.4
      - 0.5
    * - CLE, VCLN
      - metal3
-     - 60.0, 62.4
+     - 84.0, 86.4
      - 0.5
    * - VRL
      - metal3
-     - 111.2
+     - 135.2
      - 0.5
    * - VSS of word k
      - metal1
-     - 112.42 + 6.5 k
+     - 136.42 + 6.5 k
      - 0.23
    * - FGk, WSk
      - metal3
-     - 116.0 + 6.5 k, 117.39 + 6.5 k
+     - 140.0 + 6.5 k, 141.39 + 6.5 k
      - 0.5
 
 Vertical lines:
@@ -189,24 +198,20 @@ Vertical lines:
    * - PD, INHB
      - metal2, 0.26 wide
      - 0.4, 0.9
-     - 0 to 63.9, 0 to 73.9
+     - 0 to 87.9, 0 to 97.9
    * - BL
      - metal2, 0.26 wide
      - 4.2
-     - 57.5 to 216.0, the part below 63.0 inside the clamp
-   * - CLE drop
-     - metal2, 0.26 wide
-     - 30.2
-     - 54.1 to 60.0, through the reference branch's clamp row
+     - 81.5 to 240.0, the part below 87.0 inside the clamp
    * - VDD, VSS straps
      - metal4, 1.2 wide
      - 8.7, 10.5
-     - 0 to 216.0
+     - 0 to 240.0
 
 The straps reach the channel and clamp-row rails through via3, and each word's VSS rail and the
 program block's supplies through stacked vias. PD and INHB leave the column at its lower edge
 towards the sequencer, and FNk is a metal2 label on the bit cell's fuse node at (6.095,
-115.25 + 6.5 k).
+139.25 + 6.5 k).
 
 Connecting the sense blocks
 ---------------------------
@@ -216,55 +221,101 @@ The precharge, preamp and latch are drawn as cells of their own with the helpers
 signoff/column.toml. They must follow these rules:
 
 * Each block stays inside its reserved area and uses metal1 to metal3. Metal4 is free for them
-  except the two supply straps. Only wires of the block's own nets leave the area, to reach them at
-  the clamp row's lower edge, at the edge of the neighbouring area or in the channel.
-* The sense nets end on metal2 at the lower edge of the clamp row (y 54.1): X at x 8.4, SN at
+  except the two supply straps.
+* The sense nets end on metal2 at the lower edge of the clamp row (y 78.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
-  below. CLE ends there too, at x 30.2, on the frame's drop from the clamp row's CLE rail.
+  below.
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
 * Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
-  precharge, the SN capacitor in the preamp) must keep clear of the straps, which occupy x 8.1 to
-  11.1 on metal4.
+  precharge, CCA and CCB in the latch, the SN capacitor in the preamp) must keep clear of the
+  straps, which occupy x 8.1 to 11.1 on metal4.
 * SN reaches the preamp by a metal2 jog to the right inside the precharge area, under no control
-  line. The jog is 0.26 wide at y 37.2 and ends at the precharge area's right edge (x 17.1), where
-  the preamp's SN line starts.
-* The latch also needs SRN, for the gate of its gain-stage bias MGBP. No track is reserved for it
-  yet.
+  line.
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.
 * x 0 to 1.2 stays free for the PD and INHB lanes.
 
-The preamp's pins, in column coordinates with the cell placed at (17.6, 7.5):
+The precharge ends X and SN in metal2 exactly at y 78.1, so they join the clamp's lines without a
+piece in the frame. Its other pins are at its lower edge (y 61.65), where the latch continues them:
 
 .. list-table::
    :header-rows: 1
 
-   * - pin
+   * - net
+     - layer
+     - x
+     - use
+   * - PRE
+     - metal2
+     - 1.5
+     - lane from the channel, to the follower gate and the delay chain
+   * - AZ
+     - metal2
+     - 3.325
+     - delay chain output, to the latch's auto-zero switches
+   * - SH
+     - metal2
+     - 11.25
+     - held sense node, to the latch
+   * - SN
+     - metal2
+     - 13.8
+     - from the clamp through the whole block, to the latch
+   * - VMID
+     - metal3
+     - 16.8
+     - lane from the channel, to the reset switches and the latch
+   * - VDD, VSS
+     - metal4
+     - 8.7, 10.5
+     - pieces of the supply straps, 1.2 wide
+
+SN leaves for the preamp in metal2 at y 65.0, from x 13.8 to the block's right edge at
+x 17.1, below the switches and under no control line. The frame adds the last 0.5 um to the preamp.
+The block draws its own pieces of the two straps, so that its supplies are whole when it is
+checked alone. They coincide with the frame's straps.
+
+SH is carried to the hold capacitor in metal3 over the follower and reaches its top plate in
+metal4 above the capacitor's bottom-plate contact. The capacitor's bottom plate is VSS and shields
+SH from the delay chain below it.
+
+The latch continues SN, SH and AZ at its upper edge (y 61.15) at the same x, and the frame
+draws the 0.5 um pieces between the two blocks. The frame also carries PRE from the channel to the
+precharge on metal2 at x 1.5, past the latch, which keeps that x free in metal2. VMID runs inside
+the latch on metal2 at x 16.8 and changes to metal3 at y 60.9, so that SRN can cross it on metal3
+and the capacitor CCA can reach x 16.48 on metal3. The latch's pins, in column coordinates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
      - layer
      - position
-   * - SN
-     - metal2, 0.26 wide
-     - y 37.2, from x 17.1 into the switch row
-   * - SRN, SRV
-     - metal2, 0.26 wide
-     - x 38.045 and 44.245, ending at y 54.1
-   * - CLE
-     - metal2, 0.26 wide
-     - x 30.2, ending at y 54.1
-   * - RANGE, SETTLE, VMID
-     - via2 from metal2 lanes
-     - (18.1, 4.8), (18.6, 4.0), (19.1, 6.4)
-   * - VSS
-     - via3 from metal4 straps 0.8 wide
-     - (25.6, 0.6) and (39.6, 0.6)
-   * - VDD
-     - via3 from metal4 straps 0.8 wide
-     - (29.1, 2.0) and (42.6, 2.0)
-
-The lanes run up the left edge of the preamp, beside the mirrors and never over them. SETTLE and
-VMID cross SRN once each, on metal3 at y 33.4 and 32.6, to reach the settle switches between SRN and
-SRV, and inside that block SETTLE and SETTLEB run at least 2.5 um from SRN and SRV. SETTLE only
-changes at wake.
+     - joined in the frame
+   * - SN, SH, AZ
+     - metal2
+     - x 13.8, 11.25, 3.325 at y 61.15
+     - metal2 up to the precharge at y 61.65
+   * - VMID
+     - metal3 at the top, metal2 at the bottom
+     - x 16.8 at y 61.15 and at y 7.5
+     - metal3 up to the precharge, via2 to the channel at y 6.4
+   * - STB
+     - metal2
+     - x 1.95 at y 7.5
+     - via2 to the channel at y 3.2
+   * - DOUT
+     - metal2
+     - x 14.3 at y 7.5
+     - metal2 down to the column's lower edge, labelled there
+   * - SRN
+     - metal3, 0.3 wide
+     - y 12.34 at x 17.1
+     - metal3 to x 17.6, where the preamp must bring SRN out at its left edge
+   * - VDD, VSS
+     - metal4
+     - x 8.7, 10.5
+     - pieces of the supply straps, 1.2 wide
 
 Once the column is complete, its labelled pins must equal the ports of spice/tapox_column.spice.
 The frame labels BL, X, SN, SRN and SRV as pins today, so that the drawn half can be compared with a
@@ -273,7 +324,7 @@ schematic of its own, and these labels lose their pin status then.
 Checks
 ------
 
-``signoff run signoff/column.toml`` checks the five drawn blocks, each against its own schematic
+``signoff run signoff/column.toml`` checks the six drawn blocks, each against its own schematic
 from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in seconds.
 
 .. list-table::
@@ -299,10 +350,14 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
      - clean
      - match
      - 1548.7
-   * - tapox_preamp
+   * - tapox_precharge
      - clean
      - match
-     - 1668.6
+     - 261.6
+   * - tapox_latch
+     - clean
+     - match
+     - 826.2
 
 Magic's extraction of the drawn half gives these wiring capacitances, against the estimated wire
 loads that spice/tapox_column.spice still carries:
@@ -325,31 +380,6 @@ loads that spice/tapox_column.spice still carries:
 
 The bitline carries about 1.7 fF of wiring in each bit cell, so the estimate is low by a factor of
 three. SN, SRN and SRV will grow by the wiring of the blocks below.
-
-The preamp's own extraction gives these wiring capacitances:
-
-.. list-table::
-   :header-rows: 1
-
-   * - net
-     - extracted, preamp only (fF)
-     - largest coupling
-   * - SN
-     - 4.4
-     - 1.4 to VM, 0.3 to SELV and SELVB, 0.1 to SELN and SELNB
-   * - XN
-     - 8.9
-     - 2.3 to SRN
-   * - XV
-     - 18.9
-     - 3.6 to SRV
-   * - SRN, SRV
-     - 31.8, 51.9
-     - mostly to VDD, through the mirror gates
-
-XN and XV reach SN whenever their switch is closed, so the normal read sees about 13 fF of wiring
-on SN and the verify read about 27 fF (with VM), against the 3 fF estimate. The coupling of XN to
-SRN and of XV to SRV comes from the output lines that cross the mirror rows over the gates.
 
 The column frame itself is not listed in signoff/column.toml until the sense blocks are drawn.
 A schematic of the drawn half alone (the 16 cells, program block, clamp and reference branch, with

@@ -1,33 +1,37 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-foreach block {bitcell prog clamp refbranch preamp} { source [file join $root layout tapox_$block.tcl] }
+foreach block {bitcell prog clamp refbranch precharge latch preamp} { source [file join $root layout tapox_$block.tcl] }
 
 # floorplan of one column, origin at its lower left corner
 set column(width) 48.0
 set column(bl_x) 4.2
-set column(clamp_y) 59.0
-set column(prog_y) 72.2
-set column(array_y) 112.0
+set column(clamp_y) 83.0
+set column(prog_y) 96.2
+set column(array_y) 136.0
 set column(refbranch_x) 21.2
 set column(pd_x) 0.4
 set column(inhb_x) 0.9
 set column(vdd_x) 8.7
 set column(vss_x) 10.5
+set column(preamp_x) 17.6
 
 # metal3 channel along the bottom edge, shared with the neighbouring columns
 set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
 
 # room left for the blocks drawn later, as x1 y1 x2 y2
-set region(latch) {1.2 7.5 17.1 27.0}
-set region(precharge) {1.2 27.5 17.1 53.6}
-set region(preamp) {17.6 7.5 48.0 53.6}
+set region(preamp) {17.6 7.5 48.0 77.6}
+
+proc channel_y {net} {
+    global column
+    foreach {name y line} $column(channel) { if {$name eq $net} { return $y } }
+}
 
 proc place {cell x y} {
     getcell $cell child 0 0 parent [iu $x] [iu $y]
 }
 
 proc draw_column {} {
-    global column bitcell prog clamp refbranch preamp region
+    global column bitcell prog clamp refbranch precharge latch preamp region
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -112,6 +116,33 @@ proc draw_column {} {
     rect metal4 [expr {$column(vdd_x) - 0.6}] 0 [expr {$column(vdd_x) + 0.6}] $top
     rect metal4 [expr {$column(vss_x) - 0.6}] 0 [expr {$column(vss_x) + 0.6}] $top
 
+    # sense blocks, drawn in column coordinates
+    place tapox_precharge 0 0
+    bar metal2 0.26 $precharge(right) $precharge(sn_jog_y) $column(preamp_x) $precharge(sn_jog_y)
+
+    place tapox_latch 0 0
+
+    # PRE past the latch to the precharge
+    set pre_y [channel_y PRE]
+    via2 $precharge(pre_x) $pre_y
+    bar metal2 0.26 $precharge(pre_x) $pre_y $precharge(pre_x) $precharge(bottom)
+
+    # latch to precharge, across the gap between them
+    foreach x [list $latch(sn_x) $latch(sh_x) $latch(az_x)] {
+        bar metal2 0.26 $x $latch(top) $x $precharge(bottom)
+    }
+    bar metal3 0.3 $latch(vmid_x) $latch(top) $latch(vmid_x) $precharge(bottom)
+
+    # latch to the channel and out of the column
+    foreach {net x} [list STB $latch(stb_x) VMID $latch(vmid_x)] {
+        set y [channel_y $net]
+        via2 $x $y
+        bar metal2 0.26 $x $y $x $latch(bottom)
+    }
+    bar metal2 0.26 $latch(dout_x) 0 $latch(dout_x) $latch(bottom)
+    pin DOUT metal2 $latch(dout_x) 0.2
+    bar metal3 0.3 $latch(right) $latch(srn_y) $column(preamp_x) $latch(srn_y)
+
     # sense nets at the lower edge of the clamp row, for the blocks below
     set edge [expr {$cy + $clamp(bottom) + 0.2}]
     pin X metal2 [expr {$blx + $clamp(x_x)}] $edge
@@ -129,7 +160,7 @@ units internal
 snap internal
 
 set failed 0
-foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch tapox_preamp} {
+foreach cell {tapox_bitcell tapox_prog tapox_clamp tapox_refbranch tapox_precharge tapox_latch tapox_preamp} {
     load $cell -silent
     draw_[string range $cell 6 end]
     incr failed [drc_report $cell]
