@@ -98,8 +98,13 @@ proc draw_column {} {
     bar metal2 0.26 $column(inhb_x) 0 $column(inhb_x) $over
     pin INHB metal2 $column(inhb_x) 0.2
 
-    # program block supplies
-    via123 [expr {$blx + $prog(vdd_x)}] [expr {$py + $prog(vdd_y)}]
+    # program block supplies. The inhibit PMOS's ring lies under the VSS strap, so its VDD is
+    # taken over to the VDD strap on metal3.
+    set vdd_x [expr {$blx + $prog(vdd_x)}]
+    set vdd_y [expr {$py + $prog(vdd_y)}]
+    via12 $vdd_x $vdd_y
+    wire metal3 0.3 $vdd_x $vdd_y $column(vdd_x) $vdd_y
+    via3_landed $column(vdd_x) $vdd_y
     set vss_y [expr {$py + $prog(vss_y)}]
     wire metal1 0.29 [expr {$blx + $prog(vss_x)}] $vss_y $column(vss_x) $vss_y
     via123 $column(vss_x) $vss_y
