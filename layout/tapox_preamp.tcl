@@ -1,11 +1,14 @@
-# origin at the lower left corner of the reserved area, column (17.6, 7.5)
+# origin at the lower left corner of the preamp's area, column (17.6, 7.5)
 set preamp(width) 30.4
-# the clamp row's lower edge, where SRN, SRV and CLE are met
+# top edge, column y 54.1, where the frame carries SRN, SRV and CLE on up to the clamp row
 set preamp(edge) 46.6
 set preamp(srn_x) 20.445
 set preamp(srv_x) 26.645
 set preamp(cle_x) 12.6
 set preamp(xv_x) 2.2
+# SN enters and SRN leaves at the left edge, column y 37.2 and 24.3
+set preamp(sn_y) 29.7
+set preamp(srn_exit_y) 16.8
 set preamp(vss_x) 8.0
 set preamp(vdd_x) 11.5
 set preamp(settle_vss_x) 22.0
@@ -180,6 +183,9 @@ proc draw_preamp {} {
     via2 $preamp(srn_x) 22.53
     via2 $preamp(srn_x) 16.8
     wire metal3 0.3 $preamp(srn_x) 16.8 $preamp(srn_x) 22.53
+    set srn_column [sd_x mr2 0]
+    via2 $srn_column $preamp(srn_exit_y)
+    bar metal3 0.3 0 $preamp(srn_exit_y) $srn_column $preamp(srn_exit_y)
 
     # one well and one VDD net for all mirror rings
     rect nwell 4.88 0.2 29.78 12.9
@@ -235,7 +241,7 @@ proc draw_preamp {} {
     wire metal2 0.26 $preamp(xv_x) 28.7 [sd_x mvp 0] 28.7
     wire metal2 0.26 [sd_x mvn1 1] 29.2 [sd_x mvg 0] 29.2
     wire metal2 0.26 [sd_x mnn 1] 28.7 [sd_x mcn 1] 28.7
-    rect metal2 -0.5 29.57 [sd_x mnp 0] 29.83
+    wire metal2 0.26 -0.37 $preamp(sn_y) [sd_x mnp 0] $preamp(sn_y)
 
     # XN climbs from the upper mirror row
     set xn_x 13.7
@@ -429,7 +435,7 @@ proc draw_preamp {} {
     path metal2 0.26 $x $vmid_y $x 35.5 [sd_x mwp 1] 35.5
 
     # the sense nets and CLE at the block edges, the controls and supplies on the channel rails
-    pin SN metal2 -0.45 29.7
+    pin SN metal2 -0.45 $preamp(sn_y)
     pin SRN metal2 $preamp(srn_x) [expr {$preamp(edge) - 0.1}]
     pin SRV metal2 $preamp(srv_x) [expr {$preamp(edge) - 0.1}]
     pin CLE metal2 $preamp(cle_x) [expr {$preamp(edge) - 0.1}]
