@@ -79,9 +79,14 @@ proc via123 {x y} {
     via3 $x $y
 }
 
-proc pin {name layer x y} {
+# a net name for probes, no port
+proc tag {name layer x y} {
     set_box [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $name center $layer
+}
+
+proc pin {name layer x y} {
+    tag $name $layer $x $y
     port make
 }
 

@@ -14,12 +14,12 @@ set column(inhb_x) 0.9
 set column(vdd_x) 8.7
 set column(vss_x) 10.5
 set column(preamp_x) 17.6
+set column(preamp_y) 7.5
+# the 0.5 um between the latch and the preamp, where SN and SRN run
+set column(gap_x) 17.35
 
 # metal3 channel along the bottom edge, shared with the neighbouring columns
 set column(channel) {VSS 0.6 1.0 VDD 2.0 1.0 STB 3.2 0.5 SETTLE 4.0 0.5 RANGE 4.8 0.5 PRE 5.6 0.5 VMID 6.4 0.5}
-
-# room left for the blocks drawn later, as x1 y1 x2 y2
-set region(preamp) {17.6 7.5 48.0 77.6}
 
 proc channel_y {net} {
     global column
@@ -31,7 +31,7 @@ proc place {cell x y} {
 }
 
 proc draw_column {} {
-    global column bitcell prog clamp refbranch precharge latch preamp region
+    global column bitcell prog clamp refbranch precharge latch preamp
     set width $column(width)
     set blx $column(bl_x)
     set top [expr {$column(array_y) + 16 * $bitcell(height)}]
@@ -58,7 +58,7 @@ proc draw_column {} {
     place tapox_prog $blx $column(prog_y)
     wire metal2 0.26 $blx [expr {$column(clamp_y) + $clamp(top)}] $blx $column(array_y)
     rect metal2 [expr {$blx - 0.13}] [expr {$column(array_y) - 1.0}] [expr {$blx + 0.13}] $column(array_y)
-    pin BL metal2 $blx [expr {$column(array_y) - 0.5}]
+    tag BL metal2 $blx [expr {$column(array_y) - 0.5}]
 
     # clamp row: the clamp and the reference branch abut, so their rails run through
     set cy $column(clamp_y)
@@ -72,9 +72,10 @@ proc draw_column {} {
     via3 $column(vss_x) [expr {$cy + $clamp(vss_y)}]
 
     # CLE down through the reference branch's clamp row to the preamp
-    set cle_x [expr {[lindex $region(preamp) 0] + $preamp(cle_x)}]
+    set preamp_top [expr {$column(preamp_y) + $preamp(edge)}]
+    set cle_x [expr {$column(preamp_x) + $preamp(cle_x)}]
     via2 $cle_x [expr {$cy + $clamp(cle_y)}]
-    bar metal2 0.26 $cle_x [expr {$cy + $clamp(bottom)}] $cle_x [expr {$cy + $clamp(cle_y)}]
+    bar metal2 0.26 $cle_x $preamp_top $cle_x [expr {$cy + $clamp(cle_y)}]
 
     # VRL over the top of the references
     set vrl_y [expr {$cy + 52.2}]
@@ -121,11 +122,26 @@ proc draw_column {} {
     rect metal4 [expr {$column(vdd_x) - 0.6}] 0 [expr {$column(vdd_x) + 0.6}] $top
     rect metal4 [expr {$column(vss_x) - 0.6}] 0 [expr {$column(vss_x) + 0.6}] $top
 
-    # sense blocks, drawn in column coordinates
+    # sense blocks, the precharge and latch drawn in column coordinates
     place tapox_precharge 0 0
-    bar metal2 0.26 $precharge(right) $precharge(sn_jog_y) $column(preamp_x) $precharge(sn_jog_y)
-
     place tapox_latch 0 0
+    place tapox_preamp $column(preamp_x) $column(preamp_y)
+
+    # SRN and SRV from the reference branch straight down into the preamp
+    set edge [expr {$cy + $clamp(bottom)}]
+    foreach x [list $refbranch(srn_x) $refbranch(srv_x)] {
+        set x [expr {$column(refbranch_x) + $x}]
+        bar metal2 0.26 $x $preamp_top $x $edge
+    }
+
+    # SN from the precharge's jog down the gap to the preamp's switches, under no other line
+    set gap $column(gap_x)
+    set sn_y [expr {$column(preamp_y) + $preamp(sn_y)}]
+    path metal2 0.26 $precharge(right) $precharge(sn_jog_y) $gap $precharge(sn_jog_y) $gap $sn_y
+
+    # SRN from the normal mirror's diode down the gap to the latch's bias gate
+    set srn_y [expr {$column(preamp_y) + $preamp(srn_exit_y)}]
+    path metal3 0.3 $column(preamp_x) $srn_y $gap $srn_y $gap $latch(srn_y) $latch(right) $latch(srn_y)
 
     # PRE past the latch to the precharge
     set pre_y [channel_y PRE]
@@ -146,14 +162,13 @@ proc draw_column {} {
     }
     bar metal2 0.26 $latch(dout_x) 0 $latch(dout_x) $latch(bottom)
     pin DOUT metal2 $latch(dout_x) 0.2
-    bar metal3 0.3 $latch(right) $latch(srn_y) $column(preamp_x) $latch(srn_y)
 
-    # sense nets at the lower edge of the clamp row, for the blocks below
-    set edge [expr {$cy + $clamp(bottom) + 0.2}]
-    pin X metal2 [expr {$blx + $clamp(x_x)}] $edge
-    pin SN metal2 [expr {$blx + $clamp(sn_x)}] $edge
-    pin SRN metal2 [expr {$column(refbranch_x) + $refbranch(srn_x)}] $edge
-    pin SRV metal2 [expr {$column(refbranch_x) + $refbranch(srv_x)}] $edge
+    # inner sense nets named at the lower edge of the clamp row
+    set edge [expr {$edge + 0.2}]
+    tag X metal2 [expr {$blx + $clamp(x_x)}] $edge
+    tag SN metal2 [expr {$blx + $clamp(sn_x)}] $edge
+    tag SRN metal2 [expr {$column(refbranch_x) + $refbranch(srn_x)}] $edge
+    tag SRV metal2 [expr {$column(refbranch_x) + $refbranch(srv_x)}] $edge
 }
 
 # start from an empty build: load would read a saved cell back, and gencell would then
@@ -178,10 +193,6 @@ draw_column
 incr failed [drc_report tapox_column]
 save tapox_column
 gds write [file join $root build gds tapox_column.gds]
-
-set file [open [file join $root build gds tapox_column.regions] w]
-foreach name [lsort [array names region]] { puts $file "$name $region($name)" }
-close $file
 
 if {$failed} { puts "layout failed: $failed drc errors in Magic" }
 quit -noprompt
