@@ -31,10 +31,4 @@ xclamp BL X SN VCLN CLE VDD VSS tapox_clamp
 xref SRN SRV VCLN VRL VDD VSS tapox_refbranch
 xpreamp SN SRN SRV VMID RANGE CLE SETTLE VDD VSS tapox_preamp
 xlatch SN SH SRN STB AZ VMID DOUT VDD VSS tapox_latch
-
-* estimated wire loads, taken out once the column is drawn
-cwbl BL VSS 12f
-cwsn SN VSS 3f
-cwsrn SRN VSS 3f
-cwsrv SRV VSS 3f
 .ends tapox_column
