@@ -4,12 +4,11 @@ Column layout
 One column of Tapox is drawn by the Magic Tcl script ``layout/tapox_column.tcl``. Every device is
 placed by the kit's own generator (``magic::gencell sky130::...``) and wired by explicit
 coordinates. The script draws each leaf block as a cell of its own, then the column frame that
-places the blocks, runs the word lines, the bitline, the supplies and the control lines, and leaves
-room for the sense blocks. The precharge and the latch are placed in the frame, and the preamp's
-area is reserved. ``make layout`` writes every
-cell from scratch into build/mag and build/gds. The GDS files and ``build/gds/tapox_column.regions``
-(the reserved areas) are never committed. ``doc/tapox_column.png`` shows the frame with the reserved
-areas in grey.
+places all seven blocks and runs the word lines, the bitline, the supplies, the control lines and
+the sense nets between the blocks. ``make layout`` writes every cell from scratch into build/mag and
+build/gds. The GDS files are never committed. ``doc/tapox_column.png`` shows the whole column and
+is made from the GDS by ``$PYTHON_EXE layout/plot.py build/gds/tapox_column.gds
+doc/tapox_column.png``.
 
 .. image:: tapox_column.png
    :width: 160px
@@ -39,8 +38,9 @@ devices side by side in an inverter row share one side of their rings.
        and drain on FN) on the right, 1 um outside the cascode's ring so that the thick-oxide
        marker that Magic writes around the cascode never reaches the fuse
    * - tapox_prog
-     - 6.5 by 10.1
-     - pull-down of W 14 in two fingers with its drain under the bitline, inhibit PMOS beside it
+     - 8.15 by 17.46
+     - thick-oxide pull-down of W 14 in two fingers with its drain under the bitline, gate contacts
+       on top and sources down, inhibit PMOS beside it between the supply straps
    * - tapox_clamp
      - 18.7 by 9.2
      - clamp follower between two dummies, transmission gate to SN, CLE inverter
@@ -58,6 +58,11 @@ devices side by side in an inverter row share one side of their rings.
        gain row (MGT, MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the
        gain row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, two logic rows (the
        four inverters, then the two NAND gates and the output buffer) and the bias PMOS MGBP
+   * - tapox_preamp
+     - 30.9 by 54.0
+     - from the bottom: the verify mirror in three rows with the verify catch MCV beside the short
+       row, the normal mirror in two rows, the output switches, the select logic, and the settle
+       switches between SRN and SRV
 
 The clamp follower and its two replicas are each drawn as three fingers of L 1 in one diffusion,
 the device in the middle and a dummy on each side whose gate, source and drain are tied to the
@@ -86,6 +91,21 @@ between them. The NAND gates of the set-reset
 latch are drawn by ``nand`` from ``layout/lib.tcl``, which places two inverter-style columns with
 a shared ring side. MGBP (nf 8, w 2.5) sits at the bottom with its gates joined along its lower
 edge, where SRN enters from the preamp.
+
+The verify mirror MDV and MOV is drawn as rows of W 2, L 2 fingers whose gates are all SRV: two
+rows of 10 fingers and one of 6. The end fingers of each row are dummies tied to SRV, and the
+others form ABBA groups of MDV (drain SRV) and MOV (drain XV) that share their VDD columns. The
+last SRV column of every row lies under the SRV line at x 44.245. The normal mirror MDN and MON is
+a cross-quad of two rows, each with three L 7 fingers of W 3.5: a half of MDN and a half of MON at
+the ends and a dummy tied to VDD in the middle, B A over A B. All mirror rings share one well and
+are joined to the VDD straps through metal1 bridges between the rows. The output switches take XN
+and XV to SN, SN running on the upper track of the switch row to the block's left edge.
+
+XN couples 2.3 fF to SRN and XV 3.6 fF to SRV in the extracted block. Most of this is the fringe
+between the drain columns and the gates inside the mirror rows, which no track can avoid. Tracks on
+metal3 raised the extracted coupling (to 2.7 and 3.8 fF over the bridges between the rows, 2.4 and
+4.1 fF straight over the rows), and a VDD metal2 shield under a metal3 XV track lowered it by only
+0.24 fF, so the output tracks stay on metal2.
 
 A MIM capacitor must keep 1.34 um from every metal3 shape that is not its own bottom plate
 (capm.11). The taps of GB and GA therefore drop from the top plates on metal4 and reach metal3
@@ -116,9 +136,9 @@ ends exactly at the column's edges so that it joins its neighbour.
      - 136.0 + 6.5 k, 6.5 high
      - (3.095, 136.0 + 6.5 k)
    * - tapox_prog
-     - 2.45 to 8.96
-     - 87.4 to 97.4
-     - (4.2, 92.4)
+     - 2.41 to 10.56
+     - 87.47 to 104.93
+     - (4.2, 96.2)
    * - tapox_clamp
      - 1.9 to 20.6
      - 78.0 to 87.1
@@ -135,17 +155,18 @@ ends exactly at the column's edges so that it joins its neighbour.
      - 1.7 to 17.1
      - 7.5 to 61.15
      - (0, 0), drawn in column coordinates
-   * - preamp, reserved
-     - 17.6 to 48.0
-     - 7.5 to 77.6
-     -
+   * - tapox_preamp
+     - 17.1 to 48.0
+     - 7.5 to 54.1, rails and lanes down to 0.1
+     - (17.6, 7.5)
    * - control channel
      - 0 to 48.0
      - 0 to 7.0
      -
 
 The area left of the reference branch between the program block and the array (x 1.2 to 20.6,
-y 98 to 135) holds only the bitline. The word lines start above the reference branch, so no
+y 105 to 135) holds only the bitline. The preamp's area reaches up to the clamp row (y 77.6), and
+its part above y 54.1 holds only the SRN, SRV and CLE lines. The word lines start above the reference branch, so no
 switching line crosses the references.
 
 Horizontal lines, from one edge of the column to the other:
@@ -198,7 +219,7 @@ Vertical lines:
    * - PD, INHB
      - metal2, 0.26 wide
      - 0.4, 0.9
-     - 0 to 87.9, 0 to 97.9
+     - 0 to 87.9, 0 to 105.4
    * - BL
      - metal2, 0.26 wide
      - 4.2
@@ -209,18 +230,19 @@ Vertical lines:
      - 0 to 240.0
 
 The straps reach the channel and clamp-row rails through via3, and each word's VSS rail and the
-program block's supplies through stacked vias. PD and INHB leave the column at its lower edge
+program block's VSS through stacked vias. The inhibit PMOS of the program block sits between the
+straps with its ring under the VSS strap, so its VDD is taken to the VDD strap on metal3. PD and INHB leave the column at its lower edge
 towards the sequencer, and FNk is a metal2 label on the bit cell's fuse node at (6.095,
 139.25 + 6.5 k).
 
-Connecting the sense blocks
----------------------------
+Sense blocks
+------------
 
 The precharge, preamp and latch are drawn as cells of their own with the helpers in
-``layout/lib.tcl``, one script a block, and added to the cell list of the column script and of
-signoff/column.toml. They must follow these rules:
+``layout/lib.tcl``, one script a block, and are listed in the column script and in
+signoff/column.toml. They follow these rules:
 
-* Each block stays inside its reserved area and uses metal1 to metal3. Metal4 is free for them
+* Each block stays inside its own area and uses metal1 to metal3. Metal4 is free for them
   except the two supply straps.
 * The sense nets end on metal2 at the lower edge of the clamp row (y 78.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
@@ -228,10 +250,10 @@ signoff/column.toml. They must follow these rules:
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
 * Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
-  precharge, CCA and CCB in the latch, the SN capacitor in the preamp) must keep clear of the
-  straps, which occupy x 8.1 to 11.1 on metal4.
-* SN reaches the preamp by a metal2 jog to the right inside the precharge area, under no control
-  line.
+  precharge, CCA and CCB in the latch) must keep clear of the straps, which occupy x 8.1 to 11.1
+  on metal4.
+* SN reaches the preamp by a metal2 jog to the right inside the precharge area and down the gap
+  between the latch and the preamp, under no control line.
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.
 * x 0 to 1.2 stays free for the PD and INHB lanes.
 
@@ -271,7 +293,7 @@ piece in the frame. Its other pins are at its lower edge (y 61.65), where the la
      - pieces of the supply straps, 1.2 wide
 
 SN leaves for the preamp in metal2 at y 65.0, from x 13.8 to the block's right edge at
-x 17.1, below the switches and under no control line. The frame adds the last 0.5 um to the preamp.
+x 17.1, below the switches and under no control line.
 The block draws its own pieces of the two straps, so that its supplies are whole when it is
 checked alone. They coincide with the frame's straps.
 
@@ -311,21 +333,92 @@ and the capacitor CCA can reach x 16.48 on metal3. The latch's pins, in column c
    * - SRN
      - metal3, 0.3 wide
      - y 12.34 at x 17.1
-     - metal3 to x 17.6, where the preamp must bring SRN out at its left edge
+     - metal3 up the gap from the preamp's left edge
    * - VDD, VSS
      - metal4
      - x 8.7, 10.5
      - pieces of the supply straps, 1.2 wide
 
-Once the column is complete, its labelled pins must equal the ports of spice/tapox_column.spice.
-The frame labels BL, X, SN, SRN and SRV as pins today, so that the drawn half can be compared with a
-schematic of its own, and these labels lose their pin status then.
+The preamp's origin is at (17.6, 7.5). It draws its own pieces of the two channel rails and four
+metal4 straps (VSS at x 25.6 and 39.6, VDD at x 29.1 and 42.6, 0.8 wide) from the rails by via3 up
+to y 52.7. Its pins, in column coordinates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - layer
+     - position
+     - joined in the frame
+   * - SRN, SRV, CLE
+     - metal2
+     - x 38.045, 44.245, 30.2 at the top edge (y 54.1)
+     - metal2 straight up to the clamp row (y 78.1), CLE on to its metal3 line at y 84.0
+   * - SN
+     - metal2
+     - y 37.2 at the left edge (x 17.1)
+     - metal2 up the gap at x 17.35 to the precharge's SN jog at y 65.0
+   * - SRN
+     - metal3
+     - y 24.3 at x 17.6, from the normal mirror's diode column
+     - metal3 down the gap at x 17.35 to the latch's pin at y 12.34
+   * - RANGE, SETTLE, VMID
+     - metal2 lanes
+     - via2 at (18.1, 4.8), (18.6, 4.0), (19.1, 6.4)
+     - on the channel lines
+   * - VDD, VSS
+     - metal3
+     - the channel rails at y 2.0 and 0.6
+     - on the channel rails
+
+The gap between the latch and the preamp (x 17.1 to 17.6) carries only SN and SRN, at different
+heights, and nothing runs over them. SN runs there beside the latch's VMID line (metal2 at
+x 16.8), which adds about 2 fF between SN and VMID.
+
+Assembled column
+----------------
+
+The labelled pins of ``tapox_column`` are exactly the ports of spice/tapox_column.spice, whose
+schematic holds the leaf instances and no wire loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins
+     - layer
+     - position
+   * - FGk, WSk (k = 0 to 15)
+     - metal3
+     - lines across the column at y 140.0 + 6.5 k and 141.39 + 6.5 k
+   * - FNk
+     - metal2
+     - (6.095, 139.25 + 6.5 k), on the bit cell's fuse node
+   * - VRL, VCLN, CLE
+     - metal3
+     - lines across the column at y 135.2, 86.4, 84.0
+   * - STB, SETTLE, RANGE, PRE, VMID
+     - metal3
+     - channel lines at y 3.2, 4.0, 4.8, 5.6, 6.4
+   * - PD, INHB
+     - metal2
+     - x 0.4, 0.9 at the lower edge
+   * - DOUT
+     - metal2
+     - x 14.3 at the lower edge
+   * - VDD, VSS
+     - metal3
+     - channel rails at y 2.0 and 0.6 and clamp-row rails at y 79.4 and 78.6, joined by the straps
+
+BL, X, SN, SRN and SRV are labelled in the top cell without pin status, at the clamp row's lower
+edge (BL below the array), so that benches and fault runs can probe them by name.
 
 Checks
 ------
 
-``signoff run signoff/column.toml`` checks the six drawn blocks, each against its own schematic
-from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in seconds.
+``signoff run signoff/column.toml`` checks the seven drawn blocks, each against its own schematic
+from xschem, and the whole column against spice/tapox_column.spice, whose subcircuits come from the
+blocks' schematics. ``signoff extract signoff/column.toml CELL`` matches one block in seconds. The
+planted fault ``mirror_wrong_side`` must fail LVS.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +434,7 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
    * - tapox_prog
      - clean
      - match
-     - 65.4
+     - 142.2
    * - tapox_clamp
      - clean
      - match
@@ -358,31 +451,52 @@ from xschem. ``signoff extract signoff/column.toml CELL`` matches one block in s
      - clean
      - match
      - 826.2
+   * - tapox_preamp
+     - clean
+     - match
+     - 1668.6
+   * - tapox_column
+     - clean
+     - match
+     - 11520
 
-Magic's extraction of the drawn half gives these wiring capacitances, against the estimated wire
-loads that spice/tapox_column.spice still carries:
+The program block exceeds its area row (70 um2) since it was redrawn with the thick-oxide
+pull-down, and that row is left as it was.
+
+Magic extracts 813.1 fF of wiring capacitance in the whole column (``tapox_column.wiring_fF``) in
+about 5 s. The sense nets carry, in all:
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - extracted, drawn half (fF)
-     - estimate in the SPICE (fF)
+     - extracted (fF)
+     - largest parts (fF)
    * - BL
-     - 38.0, of which 22.6 to VSS
-     - 12
-   * - SN (clamp part only)
-     - 2.1
-     - 3
-   * - SRN, SRV (reference part only)
-     - 2.9, 2.9
-     - 3, 3
+     - 39.4
+     - VSS 22.8, PD 1.6
+   * - X
+     - 5.5
+     - VSS 2.5, VDD 0.9, SN 0.7
+   * - SN
+     - 20.1
+     - VSS 7.5, VMID 4.2, VDD 2.0, SH 0.96
+   * - SH
+     - 9.8
+     - VSS 6.0, VDD 1.5, SN 0.96
+   * - SRN
+     - 46.0
+     - VDD 28.0, VSS 7.6, XN 2.3, NB 2.3
+   * - SRV
+     - 57.1
+     - VDD 43.5, VSS 6.6, XV 3.6
+   * - GA, GB
+     - 4.7, 4.4
+     - LA 1.8, LB 1.6
+   * - LA, LB
+     - 7.4, 7.2
+     - VSS 3.9 and 2.1, VDD 0.4 and 2.2
 
-The bitline carries about 1.7 fF of wiring in each bit cell, so the estimate is low by a factor of
-three. SN, SRN and SRV will grow by the wiring of the blocks below.
-
-The column frame itself is not listed in signoff/column.toml until the sense blocks are drawn.
-A schematic of the drawn half alone (the 16 cells, program block, clamp and reference branch, with
-the frame's pins as ports) was matched against the frame and its GDS passed the KLayout deck. That
-check is not part of CI. Magic's own DRC runs on every cell and on the frame during
-``make layout``, which fails on any error.
+The column's schematic no longer carries the estimated wire loads (12 fF on BL and 3 fF each on SN,
+SRN and SRV), and the extracted netlist is the one to simulate. Magic's own DRC runs on every cell
+and on the column during ``make layout``, which fails on any error.

@@ -33,7 +33,7 @@ with its own level at the start of sensing (SH).
 Every figure below is from the schematic (leaf netlists from xschem, junction areas on every
 device, estimated wire loads in the column and macro netlists), simulated with ngspice by
 `signoff run signoff/tapox.toml` in a fresh clone (the CI job) on 2026-12-19. No figure comes from
-an extracted layout or from a model. Half of one column is drawn (see Layout below).
+an extracted layout or from a model. One column is drawn (see Layout below).
 
 | specification row (bench) | limit | figure | run |
 |---|---|---|---|
@@ -95,13 +95,13 @@ listed in signoff/pending, one row each, with its reason. CI prints that list.
 
 ## Layout
 
-The bit cell, the program block, the clamp, the reference branch, the precharge and the latch are
-drawn in Magic Tcl from the kit's device generators and placed in a column frame that leaves room
-for the preamp. signoff/column.toml checks each drawn block on its own, and all six pass DRC
-(the kit's KLayout deck and Magic's rules) and LVS. The column is 48.0 um by 240.0 um, of which
-the bit cell takes 5.8 um by 6.5 um. Its own specification row, and the extracted re-simulation
-in signoff/tapox.toml, wait for the other blocks. doc/column_layout.rst gives the floorplan and
-the rules for the blocks still to draw.
+Every block of one column (the bit cell, the program block, the clamp, the reference branch, the
+precharge, the preamp and the latch) is drawn in Magic Tcl from the kit's device generators and
+placed in the column frame, which is 48.0 um by 240.0 um. signoff/column.toml checks each block
+and the whole column, and all pass DRC (the kit's KLayout deck and Magic's rules) and LVS. The
+column's extracted netlist carries 813 fF of wiring, and the extracted re-simulation in
+signoff/tapox.toml is not switched on yet. doc/column_layout.rst gives the floorplan, the pins and
+the extracted loads.
 
 ## Simulation notes
 
