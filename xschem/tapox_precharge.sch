@@ -59,7 +59,7 @@ C {lab_pin.sym} 540 170 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 230 0 0 {name=l32 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 500 200 0 0 {name=l33 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 540 200 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {reset held about 1.3 ns past E1, so the E1 charge goes to VMID} 560 150 0 0 0.2 0.2 {}
+T {auto-zero held about 1.2 ns past E1, while SN is still held at VMID} 560 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MD1N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l35 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 800 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
@@ -67,42 +67,42 @@ C {lab_pin.sym} 760 200 0 0 {name=l37 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 800 200 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MD2P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 230 0 0 {name=l40 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1060 230 0 0 {name=l40 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 1020 200 0 0 {name=l41 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1060 200 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MD2N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l43 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1320 170 0 0 {name=l43 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 1320 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 200 0 0 {name=l45 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1320 200 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MD3P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=RST}
-C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 20 400 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MD3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 370 0 0 {name=l51 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 280 370 0 0 {name=l51 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 280 430 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 400 0 0 {name=l53 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 240 400 0 0 {name=l53 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MD4P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 430 0 0 {name=l56 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 540 430 0 0 {name=l56 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 540 400 0 0 {name=l58 sig_type=std_logic lab=VDD}
-T {auto-zero ends about 1.2 ns after the reset} 560 350 0 0 0.2 0.2 {}
+T {reset ends one and two slow stages after auto-zero, so the gain stage starts balanced and the E1 charge goes to VMID} 560 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MD4N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l59 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 800 370 0 0 {name=l59 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 800 430 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 400 0 0 {name=l61 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 760 400 0 0 {name=l61 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 800 400 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MD5P L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 430 0 0 {name=l64 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1020 400 0 0 {name=l65 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1060 430 0 0 {name=l64 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1020 400 0 0 {name=l65 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1060 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MD5N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l67 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1320 370 0 0 {name=l67 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1320 430 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 400 0 0 {name=l69 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1280 400 0 0 {name=l69 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1320 400 0 0 {name=l70 sig_type=std_logic lab=VSS}
