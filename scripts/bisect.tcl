@@ -65,6 +65,30 @@ proc bisect::result {state} {
     return [probe $state]
 }
 
+proc bisect::bracket {state} {
+    return [list [dict get $state low] [dict get $state high]]
+}
+
+# A bisection never goes back to the side that it left, so a wrong decision only shows when the
+# final bracket is read again: below its low end the cell must read programmed, above its high
+# end unprogrammed. The two points are moved out by margin (a fraction), so that a decision
+# closer to the trip than its own repeatability does not fail the search.
+proc bisect::ends {state {margin 0}} {
+    lassign [bracket $state] low high
+    return [list [expr {$low / (1 + $margin)}] [expr {$high * (1 + $margin)}]]
+}
+
+proc bisect::confirm {state low_programmed high_programmed {margin 0}} {
+    lassign [ends $state $margin] low high
+    if {$low_programmed && !$high_programmed} { return [result $state] }
+    if {$low_programmed == $high_programmed} {
+        set reading [expr {$low_programmed ? "programmed" : "unprogrammed"}]
+        error [format "the final bracket read again at %.4g and %.4g reads %s at both ends, so the trip lies outside it" \
+            $low $high $reading]
+    }
+    error [format "the final bracket read again reads inverted: %.4g unprogrammed and %.4g programmed" $low $high]
+}
+
 # worst of several trip values against a window
 
 proc bisect::margin {value low high} {

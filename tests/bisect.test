@@ -11,20 +11,46 @@ proc read_case {name} {
     return $text
 }
 
-proc divider_threshold {steps} {
+# A divider reads programmed below its threshold, which is the upper resistor rt.
+proc divider_programmed {rb rt} {
     set work [makeDirectory divider]
-    set template [read_case divider.sp]
+    set deck [file join $work [incr ::divider_runs].sp]
+    set handle [open $deck w]
+    puts $handle [string map [list ".param rb=1k" ".param rb=$rb" "rt top out 10k" "rt top out $rt"] [read_case divider.sp]]
+    close $handle
+    set figures [bisect::read_figures [bisect::run_ngspice $deck $deck.log] {vout}]
+    return [expr {[dict get $figures vout] < 0.9}]
+}
+
+proc divider_threshold {steps} {
     set state [bisect::start 1e3 1e6]
     for {set step 0} {$step < $steps} {incr step} {
-        set rb [bisect::probe $state]
-        set deck [file join $work step$step.sp]
-        set handle [open $deck w]
-        puts $handle [string map [list ".param rb=1k" ".param rb=$rb"] $template]
-        close $handle
-        set figures [bisect::read_figures [bisect::run_ngspice $deck $deck.log] {vout}]
-        set state [bisect::update $state [expr {[dict get $figures vout] < 0.9}]]
+        set state [bisect::update $state [divider_programmed [bisect::probe $state] 10k]]
     }
     return [bisect::result $state]
+}
+
+# A search whose first decision sees the threshold first_rt and every later one sees rt; the
+# final bracket is then read again with the threshold at reread_rt.
+proc divider_search {steps first_rt rt reread_rt margin} {
+    set state [bisect::start 1e3 1e6]
+    for {set step 0} {$step < $steps} {incr step} {
+        set threshold [expr {$step == 0 ? $first_rt : $rt}]
+        set state [bisect::update $state [divider_programmed [bisect::probe $state] $threshold]]
+    }
+    lassign [bisect::ends $state $margin] low high
+    return [bisect::confirm $state [divider_programmed $low $reread_rt] [divider_programmed $high $reread_rt] $margin]
+}
+
+# a synthetic sense decision: programmed below the threshold, or above it when swapped
+proc synthetic_search {steps threshold {swapped 0} {margin 0}} {
+    set state [bisect::start 1e3 1e6]
+    for {set step 0} {$step < $steps} {incr step} {
+        set probe [bisect::probe $state]
+        set state [bisect::update $state [expr {($probe < $threshold) != $swapped}]]
+    }
+    lassign [bisect::ends $state $margin] low high
+    return [bisect::confirm $state [expr {($low < $threshold) != $swapped}] [expr {($high < $threshold) != $swapped}] $margin]
 }
 
 test divider-threshold {fourteen steps find the divider's 10 kOhm threshold} -body {
@@ -39,6 +65,41 @@ test divider-direction {a swapped decision walks to a bound, far from the thresh
     }
     expr {[bisect::result $state] > 9e5 || [bisect::result $state] < 1.1e3}
 } -result 1
+
+test confirm-consistent {a search whose decisions agree is confirmed at its threshold} -body {
+    set found [divider_search 12 10k 10k 10k 0.02]
+    expr {abs($found / 1e4 - 1) < 5e-3}
+} -result 1
+
+test confirm-first-decision {a first decision from another history leaves the bracket at the first probe and fails} -body {
+    divider_search 12 40k 10k 10k 0.02
+} -returnCodes error -match glob -result {the final bracket read again at 3.1e+04 and 3.23?e+04 reads unprogrammed at both ends, *}
+
+test confirm-margin {a trip that moves by 1 % before the second reading stays inside the 2 % margin} -body {
+    set found [divider_search 12 10k 10k 10.1k 0.02]
+    expr {abs($found / 1e4 - 1) < 5e-3}
+} -result 1
+
+test confirm-no-margin {without the margin the same 1 % move fails} -body {
+    divider_search 12 10k 10k 10.1k 0
+} -returnCodes error -match glob -result {the final bracket read again at 99?? and 1.00?e+04 reads programmed at both ends, *}
+
+test confirm-synthetic {the synthetic decision is confirmed within the last bracket of its threshold} -body {
+    set found [synthetic_search 16 2e4 0 0.02]
+    expr {abs($found / 2e4 - 1) < 1e-3}
+} -result 1
+
+test confirm-swapped-sign {a swapped decision runs to the top of the window and fails} -body {
+    synthetic_search 16 2e4 1 0.02
+} -returnCodes error -match glob -result {the final bracket read again at 9.80?e+05 and 1.02e+06 reads programmed at both ends, *}
+
+test confirm-inverted {a bracket that reads unprogrammed below and programmed above fails} -body {
+    bisect::confirm [bisect::start 1e4 2e4] 0 1
+} -returnCodes error -result {the final bracket read again reads inverted: 1e+04 unprogrammed and 2e+04 programmed}
+
+test ends-margin {the ends are read outside the bracket by the margin} -body {
+    lmap end [bisect::ends [bisect::start 1e4 2e4] 0.02] { format %.6g $end }
+} -result {9803.92 20400}
 
 test worst-either-order {the same worst value whichever order the values come in} -body {
     set values {100 250 90 180}
