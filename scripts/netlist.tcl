@@ -14,3 +14,40 @@ proc wrap {head items} {
     lappend lines $line
     return [join $lines \n]
 }
+
+# Copy of the column subcircuit in which the cells of every row outside keep are merged into one
+# instance of the lowest of those rows, with m set to their count, so that the bitline keeps the
+# load of all its cells. Every other line is kept as it is.
+proc merge_rows {text name keep} {
+    regsub -all {\n\+} $text " " text
+    set lines [split $text \n]
+
+    set idle {}
+    foreach line $lines {
+        if {[regexp -nocase {^xcell(\d+)\s} $line -> row] && $row ni $keep} { lappend idle $row }
+    }
+    if {[llength $idle] == 0} { error "no rows outside '$keep' to merge" }
+    set spare [tcl::mathfunc::min {*}$idle]
+
+    set found 0
+    set ports {}
+    set merged {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> all]} {
+            foreach port $all {
+                if {[regexp {^(?:FG|WS|FN)(\d+)$} $port -> row] && $row in $idle && $row != $spare} continue
+                lappend ports $port
+            }
+            lappend merged [wrap ".subckt $name" $ports]
+            incr found
+        } elseif {[regexp -nocase {^xcell(\d+)\s} $line -> row] && $row in $idle} {
+            if {$row == $spare} { lappend merged "$line m=[llength $idle]" }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            lappend merged ".ends $name"
+        } else {
+            lappend merged $line
+        }
+    }
+    if {$found != 1} { error "expected one .subckt line, found $found" }
+    return [dict create text [join $merged \n] ports $ports spare $spare count [llength $idle]]
+}
