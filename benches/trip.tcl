@@ -1,36 +1,61 @@
 #!/usr/bin/env tclsh
-# trip resistance of one word row across the eight columns, both ranges
+# trip resistance of the test row in all eight columns, both ranges, after each read history
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bisect.tcl]
+source [file join $root scripts history.tcl]
+source [file join $root scripts netlist.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists env($name)]} { error "$name is not set: run this bench through signoff" }
 }
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set steps 8
-set bits 8
-set words 16
+
+# read sequence of the macro
 set clock 4e-9
 set precharge_cycles 3
 set sense_cycles 2
-set read_time [expr {($precharge_cycles + $sense_cycles + 3) * $clock}]
+set read_cycles 8
 set first_edge 4e-9
-set windows {normal {40e3 800e3} verify {4e3 80e3}}
-set test_word {normal 0 verify 1}
-set strong_word 14
 
-# a first read of the 2 kOhm row, so that every test read follows a read as in use;
-# then each step reads the normal test row and the verify test row, and one last
-# read of the 2 kOhm row in the verify range gives the current for the limit ratio
-set reads [list [list $strong_word normal]]
-for {set step 0} {$step < $steps} {incr step} { lappend reads [list 0 normal] [list 1 verify] }
-lappend reads [list $strong_word verify]
+# The read benches cap the time step at 0.1 ns. Here 0.5 ns makes a read 2.5 times cheaper and
+# gave the same brackets at tt, but for one decision within 1 % of its trip.
+set time_step 0.5e-9
+
+# search
+set steps 5
+set windows {normal {50e3 500e3} verify {5e3 50e3}}
+set limits {normal {80 300} verify {8 30}}
+set cell_ohms {2k 2e3 virgin 10e6}
+set history_words {{2k virgin 2k virgin 2k virgin 2k virgin}}
+
+# A decision within about 1 % of the trip can follow the values read two reads earlier and the
+# time step, so each end of the final bracket is read again 2 % outside it.
+set end_margin 0.02
+
+# array
+set bits 8
+set rows {test 0 history 1}
+
+if {$read_cycles < $precharge_cycles + $sense_cycles + 2} {
+    error "a read of $read_cycles cycles leaves no bitline reset after the strobe"
+}
+set read_time [expr {$read_cycles * $clock}]
+
+set plan [history::plan $steps $bits $history_words]
+history::check $plan
+
+# The verify trip current is taken where the low end of each verify bracket is read again, the
+# 2 kOhm current from a last read of a word of 2 kOhm cells.
+lappend plan [dict create row history range verify cells [lrepeat $bits {fixed 2k}] ratio 1]
 
 proc e0 {index} { return [expr {$::first_edge + $index * $::read_time}] }
 proc strobe {index} { return [expr {[e0 $index] + ($::precharge_cycles + $::sense_cycles) * $::clock}] }
-proc sample {index} { return [expr {[strobe $index] + $::clock + 2e-9}] }
+proc release {index} { return [expr {[strobe $index] + $::clock}] }
+proc sample {index} { return [expr {[release $index] + 2e-9}] }
+
+# deck
 
 proc merge {edges} {
     set merged {}
@@ -55,22 +80,19 @@ proc pwl {name node edges {inverted 0}} {
     return "v$name ${node}_src 0 pwl($points)\nr$name ${node}_src $node 100"
 }
 
-proc edges {kind {word ""}} {
+proc edges {kind {row ""}} {
     set found {}
     set index 0
-    foreach entry $::reads {
-        lassign $entry read_word range
+    foreach read $::plan {
         set start [e0 $index]
         set precharge_end [expr {$start + $::precharge_cycles * $::clock}]
-        set strobe [strobe $index]
-        set release [expr {$strobe + $::clock}]
         switch -- $kind {
-            word { if {$read_word == $word} { lappend found $start $release } }
+            word { if {[dict get $read row] eq $row} { lappend found $start [release $index] } }
             pre { lappend found $start $precharge_end }
-            cle { lappend found $precharge_end $release }
-            stb { lappend found $strobe $release }
-            range { if {$range eq "verify"} { lappend found $start [expr {$start + $::read_time}] } }
-            read { lappend found $start $release }
+            cle { lappend found $precharge_end [release $index] }
+            stb { lappend found [strobe $index] [release $index] }
+            range { if {[dict get $read range] eq "verify"} { lappend found $start [expr {$start + $::read_time}] } }
+            read { lappend found $start [release $index] }
         }
         incr index
     }
@@ -78,51 +100,69 @@ proc edges {kind {word ""}} {
 }
 
 proc write_deck {path} {
-    global env root words bits
+    global env root bits rows column
+
     set lines [list "trip search" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $root spice tapox_column.spice]" ""]
-    lappend lines ".options klu" "* supplies and bench pins" \
+        ".include [file join $::work trip_column.spice]" "" ".options klu"]
+
+    lappend lines "* supplies and bench pins" \
         "vsupply vdd_src 0 {vdd}" "rsupply vdd_src vdd 0.5" \
         "vread vread_src 0 0.1" "rread vread_src vread 10k" \
         "vpp vpp_src 0 {vdd}" "rpp vpp_src vpp 1k" \
         "ven en_src 0 {vdd}" "ren en_src en 100" \
         "vfgp fgp 0 0" "vinhb inhb 0 {vdd}"
+
     lappend lines "" "* controls" [pwl pre pre [edges pre]] [pwl cle cle [edges cle]] \
         [pwl stb stb [edges stb]] [pwl range range [edges range]] [pwl pd pd [edges read] 1]
-    for {set word 0} {$word < $words} {incr word} {
-        set found [edges word $word]
-        lappend lines [expr {[llength $found] ? [pwl wl$word wl$word $found] : "vwl$word wl$word 0 0"}]
-    }
+    dict for {role row} $rows { lappend lines [pwl wl$row wl$row [edges word $role]] }
+    lappend lines "vwl[dict get $column spare] wl[dict get $column spare] 0 0"
+
+    # The idle rows are one driver and one cell a column with m set to their count, so the read
+    # level, the bitlines and every select and fuse-gate line keep the load of the macro.
     lappend lines "" "* bias, read level, word drivers" \
         "xbias vcln vmid ibias vrl en vdd 0 tapox_bias" \
         "xrlbuf vread vrl ibias en vdd 0 tapox_rlbuf"
-    for {set word 0} {$word < $words} {incr word} {
-        lappend lines "xfgdrv$word fg$word wl$word fgp vrl vpp vdd 0 tapox_fgdrv" \
-            "xwsdrv$word ws$word wl$word vdd 0 tapox_wsdrv" "cwfg$word fg$word 0 20f" "cwws$word ws$word 0 20f"
+    set count [dict get $column count]
+    foreach row [concat [dict values $rows] [dict get $column spare]] {
+        set copies [expr {$row == [dict get $column spare] ? $count : 1}]
+        set multiplier [expr {$copies > 1 ? " m=$copies" : ""}]
+        lappend lines "xfgdrv$row fg$row wl$row fgp vrl vpp vdd 0 tapox_fgdrv$multiplier" \
+            "xwsdrv$row ws$row wl$row vdd 0 tapox_wsdrv$multiplier" \
+            [format "cwfg$row fg$row 0 %gf" [expr {20 * $copies}]] [format "cwws$row ws$row 0 %gf" [expr {20 * $copies}]]
     }
+    foreach net {pre cle stb range fgp vrl vcln vmid} { lappend lines "cw$net $net 0 30f" }
+
     lappend lines "" "* columns"
-    set fg {}
-    set ws {}
-    for {set word [expr {$words - 1}]} {$word >= 0} {incr word -1} { lappend fg fg$word; lappend ws ws$word }
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set fn {}
-        for {set word [expr {$words - 1}]} {$word >= 0} {incr word -1} { lappend fn fn${word}_$bit }
-        lappend lines "xcolumn$bit [join $fg] [join $ws] [join $fn] vrl vcln vmid range pre cle stb 0 pd inhb dout$bit vdd 0 tapox_column" \
-            "cdout$bit dout$bit 0 20f"
-    }
-    lappend lines "" "* breakdown model: test rows 0 and 1, 2 kOhm row 14, the rest virgin"
-    for {set word 0} {$word < $words} {incr word} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend lines "rcell${word}_$bit fn${word}_$bit fg$word [expr {$word == $::strong_word ? 2e3 : 10e6}]"
+        set nets {}
+        foreach port [dict get $column ports] {
+            switch -regexp -matchvar match -- $port {
+                {^FG(\d+)$} { lappend nets fg[lindex $match 1] }
+                {^WS(\d+)$} { lappend nets ws[lindex $match 1] }
+                {^FN(\d+)$} { lappend nets fn[lindex $match 1]_$bit }
+                {^DOUT$} { lappend nets dout$bit }
+                {^(SETTLE|VSS)$} { lappend nets 0 }
+                {^(VRL|VCLN|VMID|RANGE|PRE|CLE|STB|PD|INHB|VDD)$} { lappend nets [string tolower $port] }
+                default { error "column port $port has no net in the trip deck" }
+            }
         }
+        lappend lines [wrap "xcolumn$bit" [concat $nets trip_column]] "cdout$bit dout$bit 0 20f"
+    }
+
+    lappend lines "" "* breakdown model: test and history rows set before each read, the idle rows virgin"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict for {role row} $rows { lappend lines "rcell${row}_$bit fn${row}_$bit fg$row 10e6" }
+        set row [dict get $column spare]
+        lappend lines [format "rcell${row}_$bit fn${row}_$bit fg$row %g" [expr {10e6 / $count}]]
     }
     lappend lines ".end"
+
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
 }
 
-# one ngspice session, paused at each sample so the resistors can change
+# one ngspice session, paused after each read so the cells can change
 
 set counter 0
 proc send {commands} {
@@ -145,9 +185,12 @@ proc send {commands} {
 }
 
 proc run_to {time} {
-    send [list "delete all" [format "stop when time > %.6g" $time] [expr {$::started ? "resume" : [format "tran 0.1n %.6g" $::stop_time]}]]
+    set start [expr {$::started ? "resume" : [format "tran %g %.6g" $::time_step $::stop_time]}]
+    send [list "delete all" [format "stop when time > %.6g" $time] $start]
     set ::started 1
 }
+
+proc last_of {vector} { return "${vector}\[length($vector)-1\]" }
 
 proc last_values {names expressions} {
     set commands {}
@@ -157,96 +200,175 @@ proc last_values {names expressions} {
     return [bisect::read_figures [send $commands] $names]
 }
 
+proc cell_voltages {row} {
+    set names {}
+    set expressions {}
+    for {set bit 0} {$bit < $::bits} {incr bit} {
+        lappend names v$bit
+        lappend expressions "([last_of v(fn${row}_$bit)]-[last_of v(fg$row)])"
+    }
+    return [last_values $names $expressions]
+}
+
+proc cell_value {cell} {
+    lassign $cell key action
+    if {$key eq "fixed"} { return [dict get $::cell_ohms $action] }
+    set state [dict get $::states $key]
+    switch -- $action {
+        warmup - step { return [bisect::probe $state] }
+        low { return [lindex [bisect::ends $state $::end_margin] 0] }
+        high { return [lindex [bisect::ends $state $::end_margin] 1] }
+    }
+}
+
+proc set_cells {read} {
+    set row [dict get $::rows [dict get $read row]]
+    set commands {}
+    set values {}
+    set bit 0
+    foreach cell [dict get $read cells] {
+        set value [cell_value $cell]
+        set name rcell${row}_$bit
+        if {![dict exists $::applied $name] || [dict get $::applied $name] != $value} {
+            lappend commands [format "alter $name = %.6g" $value]
+            dict set ::applied $name $value
+        }
+        lappend values $value
+        incr bit
+    }
+    if {[llength $commands]} { send $commands }
+    return $values
+}
+
+set handle [open [file join $root spice tapox_column.spice]]
+set column [merge_rows [read $handle] trip_column [dict values $rows]]
+close $handle
+set handle [open [file join $work trip_column.spice] w]
+puts $handle [dict get $column text]
+close $handle
+
 set deck [file join $work trip.sp]
 write_deck $deck
 set log [open [file join $work trip.log] w]
-set stop_time [expr {[e0 [llength $reads]] + 1e-9}]
+set stop_time [expr {[e0 [llength $plan]] + 1e-9}]
 set started 0
+set applied [dict create]
 set ngspice [open "|ngspice -p $deck 2>@1" r+]
 send {"set num_threads=1"}
 
 set saved {}
 for {set bit 0} {$bit < $bits} {incr bit} { lappend saved v(dout$bit) }
-foreach word [list 0 1 $strong_word] {
-    lappend saved v(fg$word)
-    for {set bit 0} {$bit < $bits} {incr bit} { lappend saved v(fn${word}_$bit) }
+foreach row [dict values $rows] {
+    lappend saved v(fg$row)
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend saved v(fn${row}_$bit) }
 }
 send [list "save [join $saved]"]
 
 set states [dict create]
-dict for {range window} $windows {
-    for {set bit 0} {$bit < $bits} {incr bit} { dict set states $range,$bit [bisect::start {*}$window] }
+foreach key [history::bisections $plan] {
+    lassign $key name range
+    dict set states $key [bisect::start {*}[dict get $windows $range]]
 }
 
-proc apply_probes {} {
-    set commands {}
-    dict for {key state} $::states {
-        lassign [split $key ,] range bit
-        dict set ::applied $key [bisect::probe $state]
-        lappend commands [format "alter rcell[dict get $::test_word $range]_$bit = %.6g" [bisect::probe $state]]
-    }
-    send $commands
-}
-
-proc last_of {vector} { return "${vector}\[length($vector)-1\]" }
-
-proc cell_currents {word prefix} {
-    global bits
-    set names {}
-    set expressions {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend names ${prefix}$bit
-        lappend expressions "([last_of v(fn${word}_$bit)]-[last_of v(fg$word)])"
-    }
-    return [last_values $names $expressions]
-}
-
-apply_probes
+set readings [dict create]
+set decisions [dict create]
+set trip_current [dict create]
+set strong_current {}
 set index 0
-set test_current {}
-foreach entry $reads {
-    lassign $entry word range
-    if {$index == [llength $reads] - 2 || $index == [llength $reads] - 1} {
-        # strobe-time voltage across the cell, for the current ratio
+foreach read $plan {
+    set values [set_cells $read]
+    set measure [expr {[dict get $read range] eq "verify" &&
+        ([dict exists $read ratio] || [lindex [dict get $read cells] 0 1] eq "low")}]
+    if {$measure} {
+        # voltage across each cell just before the strobe, for the limit ratio
         run_to [expr {[strobe $index] - 0.2e-9}]
-        dict set test_current $word [cell_currents $word v]
+        set voltages [cell_voltages [dict get $rows [dict get $read row]]]
     }
     run_to [sample $index]
+
     set names {}
     set expressions {}
     for {set bit 0} {$bit < $bits} {incr bit} { lappend names d$bit; lappend expressions [last_of v(dout$bit)] }
     set levels [last_values $names $expressions]
-    if {$word == [dict get $test_word $range]} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            dict set states $range,$bit [bisect::update [dict get $states $range,$bit] [expr {[dict get $levels d$bit] > $vdd / 2}]]
+
+    set bit 0
+    foreach cell [dict get $read cells] value $values {
+        lassign $cell key action
+        set programmed [expr {[dict get $levels d$bit] > $vdd / 2}]
+        switch -- $action {
+            step {
+                dict set states $key [bisect::update [dict get $states $key] $programmed]
+                dict lappend decisions $key [format "%.4g:%d" [expr {$value / 1e3}] $programmed]
+            }
+            low - high { dict set readings $key $action $programmed }
         }
-        if {$range eq "verify" && $index < [llength $reads] - 2} { apply_probes }
+        if {$measure} {
+            set current [expr {[dict get $voltages v$bit] / $value}]
+            if {[dict exists $read ratio]} {
+                lappend strong_current $current
+            } elseif {![dict exists $trip_current $bit] || $current > [dict get $trip_current $bit]} {
+                dict set trip_current $bit $current
+            }
+        }
+        incr bit
     }
     incr index
 }
 puts $ngspice quit
 flush $ngspice
 catch {close $ngspice}
-close $log
 
-# every column, then the worst of each range
-set found {normal {} verify {}}
-dict for {key state} $states {
-    lassign [split $key ,] range bit
-    set kohm [expr {[bisect::result $state] / 1e3}]
-    dict lappend found $range $kohm
-    puts [format "r_${range}_kohm = %.4g" $kohm]
-    puts [format "r_${range}_bit${bit}_kohm = %.4g" $kohm]
+# confirmed results, by range, history and column
+
+set results [dict create]
+set failures {}
+foreach key [lsort [dict keys $states]] {
+    lassign $key name range bit
+    set state [dict get $states $key]
+    set low [dict get $readings $key low]
+    set high [dict get $readings $key high]
+    puts $log [format "%-6s %-25s bit %d: %s, bracket %.5g to %.5g kOhm read again %d and %d" $range $name $bit \
+        [dict get $decisions $key] {*}[lmap end [bisect::bracket $state] {expr {$end / 1e3}}] $low $high]
+    if {[catch {bisect::confirm $state $low $high $end_margin} ohms]} {
+        lappend failures "$range range, $name, bit $bit: $ohms"
+    } else {
+        dict set results $range $name $bit [expr {$ohms / 1e3}]
+    }
 }
-puts [format "r_normal_worst_kohm = %.4g" [bisect::worst [dict get $found normal] 80 300]]
-puts [format "r_verify_worst_kohm = %.4g" [bisect::worst [dict get $found verify] 8 30]]
+close $log
+if {[llength $failures]} {
+    puts stderr "trip search failed: a final bracket did not read programmed at its low end and\
+        unprogrammed at its high end\n[join $failures \n]"
+    exit 1
+}
 
-# 2 kOhm cell current over the current of the verify test cell at its last probe, which sits at the trip
+set by_column [dict create]
+dict for {range histories} $results {
+    set all {}
+    dict for {name columns} $histories {
+        dict for {bit kohm} $columns {
+            puts [format "r_${range}_kohm = %.4g" $kohm]
+            puts [format "r_${range}_${name}_bit${bit}_kohm = %.4g" $kohm]
+            lappend all $kohm
+            dict lappend by_column $range,$bit $kohm
+        }
+    }
+    puts [format "r_${range}_worst_kohm = %.4g" [bisect::worst $all {*}[dict get $limits $range]]]
+}
+
+# largest spread between the histories of one column
+foreach range [dict keys $results] {
+    set spread 0
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set values [dict get $by_column $range,$bit]
+        set spread [expr {max($spread, 100 * ([tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values] - 1))}]
+    }
+    puts [format "r_${range}_history_spread_pct = %.3g" $spread]
+}
+
+# 2 kOhm cell current over the largest current of a verify test cell at the low end of its bracket
 set ratios {}
-set verify_word [dict get $test_word verify]
 for {set bit 0} {$bit < $bits} {incr bit} {
-    set strong [expr {[dict get $test_current $strong_word v$bit] / 2e3}]
-    set near_trip [expr {[dict get $test_current $verify_word v$bit] / [dict get $applied verify,$bit]}]
-    lappend ratios [expr {$strong / $near_trip}]
+    lappend ratios [expr {[lindex $strong_current $bit] / [dict get $trip_current $bit]}]
 }
 puts [format "limit_ratio = %.4g" [tcl::mathfunc::min {*}$ratios]]

@@ -21,50 +21,61 @@ proc history::keys {name range bits} {
     return $keys
 }
 
-# one pass of a same-range block: each history word and the test read after it, then a test
-# read right after a test read
-proc history::block_pass {range words bits action} {
+proc history::word_keys {name range word} {
+    set keys {}
+    set bit 0
+    foreach kind $word { lappend keys [list ${name}_after_$kind $range $bit]; incr bit }
+    return $keys
+}
+
+# one pass of a same-range block: each history word and a test read right after it
+proc history::block_pass {range words action} {
     set reads {}
     foreach word $words {
-        lappend reads [history_read $range $word]
-        set keys {}
-        for {set bit 0} {$bit < $bits} {incr bit} { lappend keys [list after_[lindex $word $bit] $range $bit] }
-        lappend reads [test_read $range $keys $action]
+        lappend reads [history_read $range $word] [test_read $range [word_keys same_range $range $word] $action]
     }
-    lappend reads [test_read $range [keys same_range $range $bits] $action]
     return $reads
 }
 
-proc history::change_pass {bits action} {
-    return [list [test_read normal [keys range_change normal $bits] $action] \
-        [test_read verify [keys range_change verify $bits] $action]]
-}
-
-proc history::block {range words bits steps} {
+# One pass of the range-change search: each test read follows a history word in the other range,
+# and the last read in its own range was a history word too. The mirror reference of each range
+# recovers over more than one read, so a test read in its own range there would make every
+# decision follow the one before.
+proc history::change_pass {words action} {
     set reads {}
-    for {set step 0} {$step < $steps} {incr step} {
-        lappend reads {*}[block_pass $range $words $bits step]
+    foreach word $words {
+        lappend reads [history_read verify $word] [test_read normal [word_keys range_change normal $word] $action] \
+            [history_read normal $word] [test_read verify [word_keys range_change verify $word] $action]
     }
-    foreach end {low high} { lappend reads {*}[block_pass $range $words $bits $end] }
     return $reads
 }
 
-# A warm-up read, whose decision is not used, stands before the first decision wherever the
-# two reads before it would otherwise differ from those before the later ones. The verify
-# block follows the range-change search, which ends on a verify read, so it needs none.
+proc history::passes {kind arguments steps} {
+    set reads {}
+    for {set step 0} {$step < $steps} {incr step} { lappend reads {*}[$kind {*}$arguments step] }
+    foreach end {low high} { lappend reads {*}[$kind {*}$arguments $end] }
+    return $reads
+}
+
+# Warm-up reads, whose decisions are not used, stand before the first decision of a search
+# wherever the reads before it would otherwise differ from those before the later ones. The
+# verify block follows the range-change search, which ends on a verify test read, so it needs
+# none.
 proc history::plan {steps bits words} {
     if {$steps < 1} { error "a search needs at least one step, got $steps" }
+    if {[llength $words] == 0} { error "the plan needs at least one history word" }
     foreach word $words {
         if {[llength $word] != $bits} { error "history word '$word' does not have $bits cells" }
     }
-    set reads [list [test_read normal [keys same_range normal $bits] warmup]]
-    lappend reads {*}[block normal $words $bits $steps]
+    set last [lindex $words end]
 
-    lappend reads [test_read verify [keys range_change verify $bits] warmup]
-    for {set step 0} {$step < $steps} {incr step} { lappend reads {*}[change_pass $bits step] }
-    foreach end {low high} { lappend reads {*}[change_pass $bits $end] }
+    set reads [list [test_read normal [word_keys same_range normal [lindex $words 0]] warmup]]
+    lappend reads {*}[passes block_pass [list normal $words] $steps]
 
-    lappend reads {*}[block verify $words $bits $steps]
+    lappend reads [history_read normal $last] [test_read verify [word_keys range_change verify $last] warmup]
+    lappend reads {*}[passes change_pass [list $words] $steps]
+
+    lappend reads {*}[passes block_pass [list verify $words] $steps]
     return $reads
 }
 
@@ -86,9 +97,17 @@ proc history::left_by {read bit} {
     return test
 }
 
-# Checks that each decision follows the history that its bisection is named after, and that
-# the two reads before every decision of a bisection are alike, so its first decision is no
-# different from the later ones.
+# the read before index in the given range, or an empty string
+proc history::last_in {reads index range} {
+    for {set earlier [expr {$index - 1}]} {$earlier >= 0} {incr earlier -1} {
+        if {[dict get [lindex $reads $earlier] range] eq $range} { return [lindex $reads $earlier] }
+    }
+    return ""
+}
+
+# Checks that each decision follows the history that its bisection is named after, and that the
+# two reads before every decision of a bisection, and the last read in its own range, are alike,
+# so its first decision is no different from the later ones.
 proc history::check {reads} {
     set seen [dict create]
     set index 0
@@ -102,18 +121,19 @@ proc history::check {reads} {
                 set previous [lindex $reads $index-1]
                 set left [left_by $previous $bit]
                 set same [expr {[dict get $previous range] eq $range}]
-                switch -glob -- $name {
-                    same_range { set ok [expr {$same && $left eq "test"}] }
-                    range_change { set ok [expr {!$same}] }
-                    after_* { set ok [expr {$same && $left eq $name}] }
-                    default { error "unknown history $name" }
+                if {![regexp {^(same_range|range_change)_(after_.*)$} $name -> order wanted]} {
+                    error "unknown history $name"
                 }
-                if {!$ok} {
+                if {$same != ($order eq "same_range") || $left ne $wanted} {
                     error "[join $key] is decided after a [dict get $previous range] read that left '$left'"
                 }
                 set before {}
-                foreach earlier [lrange $reads $index-2 $index-1] {
-                    lappend before [dict get $earlier range] [left_by $earlier $bit]
+                foreach earlier [list [lindex $reads $index-2] $previous [last_in $reads $index $range]] {
+                    if {$earlier eq ""} {
+                        lappend before none
+                    } else {
+                        lappend before [dict get $earlier range] [left_by $earlier $bit]
+                    }
                 }
                 if {[dict exists $seen $key] && [dict get $seen $key] ne $before} {
                     error "[join $key] is decided after '[dict get $seen $key]' and after '$before'"
