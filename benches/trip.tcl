@@ -55,6 +55,10 @@ proc strobe {index} { return [expr {[e0 $index] + ($::precharge_cycles + $::sens
 proc release {index} { return [expr {[strobe $index] + $::clock}] }
 proc sample {index} { return [expr {[release $index] + 2e-9}] }
 
+proc spread {values} {
+    return [expr {100 * (double([tcl::mathfunc::max {*}$values]) / [tcl::mathfunc::min {*}$values] - 1)}]
+}
+
 # deck
 
 proc merge {edges} {
@@ -356,17 +360,21 @@ dict for {range histories} $results {
     puts [format "r_${range}_worst_kohm = %.4g" [bisect::worst $all {*}[dict get $limits $range]]]
 }
 
-# largest spread between the histories of one column
-foreach range [dict keys $results] {
-    set spread 0
+# Largest spread between the histories of one column, then the spread over all columns, which
+# at a corner without mismatch is also the spread between the 2 kOhm and the virgin histories.
+dict for {range histories} $results {
+    set largest 0
+    set all {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set values [dict get $by_column $range,$bit]
-        set spread [expr {max($spread, 100 * ([tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values] - 1))}]
+        set largest [expr {max($largest, [spread $values])}]
+        lappend all {*}$values
     }
-    puts [format "r_${range}_history_spread_pct = %.3g" $spread]
+    puts [format "r_${range}_history_spread_pct = %.3g" $largest]
+    puts [format "r_${range}_spread_pct = %.3g" [spread $all]]
 }
 
-# 2 kOhm cell current over the largest current of a verify test cell at the low end of its bracket
+# 2 kOhm cell current over the largest current of a verify test cell read again below its bracket
 set ratios {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend ratios [expr {[lindex $strong_current $bit] / [dict get $trip_current $bit]}]
