@@ -145,3 +145,65 @@ only a few millivolts for a 10 % change of resistance, and the StrongARM offset 
 mismatch (2.8 mV sigma of the preamp alone) weigh about ten times more than in the verify range.
 The row passes, with 19 % margin at the low end. A larger mirror unit, a longer sense window or a
 latch with an offset-cancelling preamplifier would narrow it.
+
+Trip search that trusted its first decision
+-------------------------------------------
+
+The first trip bench bisected the test rows of all eight columns in both ranges in one ngspice
+session, alternating a normal and a verify read. The first decision of each range followed the
+start-up read of the 2 kOhm row or a read of the other range, every later one a read of the other
+range, and a bisection never returns to the side that it has left. At ss_cold 96 of 160 normal
+trips sat exactly on the grid point just under the first probe, and none above it.
+
+Every decision now follows a fixed read history. The read plan (scripts/history.tcl) lists every
+read of the run and is checked before the run starts: the read before each decision must give the
+history that its bisection is named after, and for all decisions of one bisection the two reads
+before and the last read in its own range must be alike. Warm-up reads, whose decisions are not
+used, stand where a search would otherwise start from a different history. At the end each
+bisection reads its bracket again, 2 % below the low end and 2 % above the high end, and the run
+fails unless the first reads programmed and the second unprogrammed.
+
+A second row holds the history word, with 2 kOhm cells in the even columns and virgin cells in the
+odd ones, so one search gives two histories. Each column is bisected in each range twice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bisection
+     - Read before each decision
+     - Last read in its own range
+   * - same_range_after_2k, same_range_after_virgin
+     - the history word, same range
+     - the history word
+   * - range_change_after_2k, range_change_after_virgin
+     - the history word, other range
+     - the history word, three reads back
+
+The 2 kOhm histories are measured in the even columns and the virgin ones in the odd columns. A
+second word with the cells swapped would give every column all four, at sixteen reads a step
+instead of eight, which does not fit the CPU time of one run.
+
+The range-change search first alternated test reads of the two ranges. At ss_cold its normal
+decisions then depended on the data of the normal read two reads earlier, across the verify read
+in between: 196 kOhm read programmed during the search and 192 kOhm unprogrammed when the bracket
+was read again. The last read in each range before a decision is therefore always a history word.
+Closer to the trip the decision still follows earlier reads and the time step. At tt with a
+0.2 ns step, a verify bisection after a 2 kOhm word read 19.62 kOhm programmed during the search
+and unprogrammed when read again, which is why the second reading is taken 2 % outside the
+bracket. With mismatch the present column still moves by more than that: in seeds 5, 16 and 17
+of the 20 at tt a bracket read again the wrong way, and those runs fail.
+
+Three changes keep a run near the CPU time of the old bench:
+
+* The deck holds the test row, the history row and one row with m = 14 for the idle rows, cells
+  and drivers alike, so the bitlines, the read level and every select and fuse-gate line keep the
+  load of the macro. The old search gave the same results at tt with and without the merge
+  (160.1 kOhm, 16.58 kOhm and a limit ratio of 2.042).
+* The time step is capped at 0.5 ns, against 0.1 ns in the read benches. At tt, 0.1 ns, 0.2 ns
+  and 0.5 ns gave the same brackets in 47 of 48 bisections. The 48th is the verify bisection
+  above, whose trip lies at a grid point.
+* Five steps over 50 to 500 kOhm and 5 to 50 kOhm leave a final bracket of 7.5 %.
+
+A run at tt then has 60 reads. Run side by side on the same machine, the old bench took 210 CPU
+seconds and the present one 186 s.
