@@ -104,7 +104,7 @@ proc edges {kind {row ""}} {
 }
 
 proc write_deck {path} {
-    global env root bits rows column
+    global env bits rows column
 
     set lines [list "trip search" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         ".include [file join $::work trip_column.spice]" "" ".options klu"]
