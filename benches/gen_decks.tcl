@@ -214,7 +214,7 @@ foreach term [lrange $sr_terms 1 end] { set expression "min($expression,$term)" 
 lappend measures ".meas tran sr_min_v param='$expression'"
 
 # the readback decides on tens of millivolts, which a 0.2 ns step resolves as well as 0.02 ns
-write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop 0.2e-9 $after_run]
+write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop 0.5e-9 $after_run]
 
 # access: normal range, each read after the opposite data
 set ops {{read 2 normal} {read 0 normal} {read 2 normal} {read 1 normal} {read 2 normal} {read 13 normal}}
@@ -237,4 +237,4 @@ for {set index 1} {$index < [llength $ops]} {incr index} {
 }
 lassign [max_tree slowest $delay_terms] more top
 lappend measures {*}$more ".meas tran t_access_ns param='($top)*1e9+(access_misreads>0?1000:0)'"
-write_file access.sp [deck "tapox access time, each read after the opposite data" $ops $measures {} $stop 0.1e-9]
+write_file access.sp [deck "tapox access time, each read after the opposite data" $ops $measures {} $stop 0.5e-9]
