@@ -5,7 +5,7 @@ SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq cosim decks layout readback test unit signoff trip-seeds crossings clean
+.PHONY: all netlist seq cosim decks layout readback test unit signoff trip-seeds crossings mismatch-table clean
 
 all: netlist seq cosim decks layout
 
@@ -76,6 +76,16 @@ trip-seeds: all
 
 crossings: all
 	signoff run scripts/crossings.toml --out build/signoff/crossings
+
+# the trip with mismatch in one group of blocks at a time, two seeds each
+MISMATCH_GROUPS := tapox_bitcell tapox_clamp tapox_refbranch tapox_precharge tapox_preamp tapox_latch \
+	"tapox_fgdrv tapox_wsdrv tapox_rlbuf tapox_bias"
+mismatch-table: all
+	@for group in $(MISMATCH_GROUPS); do \
+		out=build/signoff/mismatch-$$(echo $$group | tr ' ' '-'); \
+		TAPOX_MISMATCH_BLOCKS="$$group" signoff sim signoff/tapox.toml trip --corner tt --samples 2 --out $$out > $$out.log 2>&1 || exit 1; \
+		echo "$$group: $$(grep -E '^trip tt mismatch' $$out.log)"; \
+	done
 
 clean:
 	rm -rf build

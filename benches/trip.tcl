@@ -43,7 +43,12 @@ if {$read_cycles < $precharge_cycles + $sense_cycles + 2} {
 }
 set read_time [expr {$read_cycles * $clock}]
 
-set plan [history::plan $steps $bits $history_words]
+# The range-change searches run at the corners; a mismatch sample, which judges every column
+# against the same window, runs the same-range searches only, to keep the 20 seeds in CI's time.
+set handle [open $env(SIGNOFF_HEADER)]
+set mismatch_sample [regexp {MC_MM_SWITCH=1} [read $handle]]
+close $handle
+set plan [history::plan $steps $bits $history_words [expr {!$mismatch_sample}]]
 history::check $plan
 
 # The verify trip current is taken where the low end of each verify bracket is read again, the
@@ -103,10 +108,39 @@ proc edges {kind {row ""}} {
     return $found
 }
 
+# For the mismatch contribution of one block at a time, TAPOX_MISMATCH_BLOCKS names the cells that
+# keep their mismatch; every other cell's subcircuit turns the kit's mismatch switch off locally.
+proc cells_netlist {} {
+    global env
+    if {![info exists env(TAPOX_MISMATCH_BLOCKS)]} { return $env(SIGNOFF_NETLIST) }
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    set kept 0
+    set pending 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {$pending && [string index $line 0] ne "+"} {
+            lappend lines ".param MC_MM_SWITCH=0"
+            set pending 0
+        }
+        lappend lines $line
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
+            if {$cell in $env(TAPOX_MISMATCH_BLOCKS)} { incr kept } else { set pending 1 }
+        }
+    }
+    if {$kept != [llength $env(TAPOX_MISMATCH_BLOCKS)]} { error "TAPOX_MISMATCH_BLOCKS names a cell that the netlist lacks: $env(TAPOX_MISMATCH_BLOCKS)" }
+    set path [file join $::work cells_mismatch.spice]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 proc write_deck {path} {
     global env bits rows column
 
-    set lines [list "trip search" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+    set lines [list "trip search" ".include $env(SIGNOFF_HEADER)" ".include [cells_netlist]" \
         ".include [file join $::work trip_column.spice]" "" ".options klu"]
 
     lappend lines "* supplies and bench pins" \

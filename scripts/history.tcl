@@ -59,9 +59,9 @@ proc history::passes {kind arguments steps} {
 
 # Warm-up reads, whose decisions are not used, stand before the first decision of a search
 # wherever the reads before it would otherwise differ from those before the later ones. The
-# verify block follows the range-change search, which ends on a verify test read, so it needs
-# none.
-proc history::plan {steps bits words} {
+# verify block follows the range-change search, which ends on a verify test read; without that
+# search it gets a warm-up of its own.
+proc history::plan {steps bits words {changes 1}} {
     if {$steps < 1} { error "a search needs at least one step, got $steps" }
     if {[llength $words] == 0} { error "the plan needs at least one history word" }
     foreach word $words {
@@ -72,8 +72,12 @@ proc history::plan {steps bits words} {
     set reads [list [test_read normal [word_keys same_range normal [lindex $words 0]] warmup]]
     lappend reads {*}[passes block_pass [list normal $words] $steps]
 
-    lappend reads [history_read normal $last] [test_read verify [word_keys range_change verify $last] warmup]
-    lappend reads {*}[passes change_pass [list $words] $steps]
+    if {$changes} {
+        lappend reads [history_read normal $last] [test_read verify [word_keys range_change verify $last] warmup]
+        lappend reads {*}[passes change_pass [list $words] $steps]
+    } else {
+        lappend reads [history_read verify $last] [test_read verify [word_keys same_range verify $last] warmup]
+    }
 
     lappend reads {*}[passes block_pass [list verify $words] $steps]
     return $reads

@@ -89,4 +89,17 @@ test plan-bad-word {a history word must have a cell for each column} -body {
     history::plan 5 8 {{2k virgin}}
 } -returnCodes error -result {history word '2k virgin' does not have 8 cells}
 
+
+test plan-same-range-only {a plan without range changes passes its own check and has no range-change search} -body {
+    set plan [history::plan 3 8 {{2k virgin 2k virgin 2k virgin 2k virgin}} 0]
+    history::check $plan
+    set changes 0
+    foreach read $plan {
+        foreach cell [dict get $read cells] {
+            if {[string match range_change* [lindex $cell 0 0]]} { incr changes }
+        }
+    }
+    set changes
+} -result 0
+
 cleanupTests
