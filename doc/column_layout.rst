@@ -51,7 +51,7 @@ devices side by side in an inverter row share one side of their rings.
    * - tapox_precharge
      - 15.9 by 16.45
      - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
-       3 um hold capacitor CH on the left, and the two delay chains in two inverter rows below
+       3 um hold capacitor CH on the left, and the delay chain in two inverter rows below
    * - tapox_latch
      - 15.4 by 53.65
      - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them, the
@@ -116,6 +116,13 @@ inverter has its PMOS above its NMOS with the gate contacts facing each other, t
 aligned on a VDD rail at the top of the row and the NMOS rings on a VSS rail at the bottom. Equal
 neighbours share one side of their rings, unequal ones abut. ``link`` joins an output to the next
 gate between the gate contacts, in either direction along the row.
+
+The upper row holds MI, MD1 and MD2 from left to right, PRE to AZB. AZB returns on metal2 between
+the rows to MD3 at the left end of the lower row, which runs MD3, MD4 and MD5 to the right: MD3
+gives AZ, MD4 gives RSTB for the PMOS switches and MD5 gives RST for the NMOS switches, so the
+auto-zero ends before the sense-node reset. AZ drops from MD3 and jogs right below the lower row
+to its pin at x 3.325. RSTB leaves MD4 above MD5's drain, under the VDD via at x 8.7, and rises
+at x 9.5 to the PMOS switches. RST rises at x 10.0 to the NMOS switches.
 
 Floorplan
 ---------
@@ -274,7 +281,7 @@ piece in the frame. Its other pins are at its lower edge (y 61.65), where the la
    * - AZ
      - metal2
      - 3.325
-     - delay chain output, to the latch's auto-zero switches
+     - output of MD3, the third stage of the delay chain, to the latch's auto-zero switches
    * - SH
      - metal2
      - 11.25

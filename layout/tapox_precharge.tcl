@@ -15,7 +15,7 @@ proc draw_precharge {} {
     set vdd_x $precharge(vdd_x)
     set vss_x $precharge(vss_x)
 
-    # delay chains: PRE to RSTB and RST in the upper row, RST to AZ back along the lower one
+    # delay chains: PRE to AZB in the upper row, AZB to AZ, RSTB and RST along the lower one
     set top1 72.5
     lassign [inverter_row {
         {mi pfet_01v8 0.84 0.15 nfet_01v8 0.42 0.15}
@@ -24,9 +24,9 @@ proc draw_precharge {} {
     } $precharge(left) $top1] bottom1 mid1
     set top2 [expr {$bottom1 - 0.83}]
     lassign [inverter_row {
-        {md5 pfet_01v8 0.84 1 nfet_01v8 0.42 1}
-        {md4 pfet_01v8 0.42 1 nfet_01v8 0.42 1}
         {md3 pfet_01v8 0.84 0.15 nfet_01v8 0.42 0.15}
+        {md4 pfet_01v8 0.42 1 nfet_01v8 0.42 1}
+        {md5 pfet_01v8 0.84 1 nfet_01v8 0.42 1}
     } $precharge(left) $top2] bottom2 mid2
     set bottom [expr {$bottom2 - 0.5}]
     set precharge(bottom) $bottom
@@ -45,15 +45,22 @@ proc draw_precharge {} {
         via123 $vss_x $y
     }
 
-    # RSTB down to the lower row and up to the PMOS switches, RST up to the NMOS switches
+    # AZB back between the rows, left of MD3 so that it clears the link to MD4
+    set azb_y [expr {$bottom1 - 0.415}]
+    set azb_x 1.95
+    path metal2 0.26 $inv(md2,out) $inv(md2,n) $inv(md2,out) $azb_y $azb_x $azb_y $azb_x $mid2
+    via1 $azb_x $mid2
+    rect metal1 [expr {$azb_x - 0.13}] [expr {$mid2 - 0.16}] [expr {$inv(md3,x) + 0.115}] [expr {$mid2 + 0.16}]
+
+    # RSTB over MD5's drain and under the VDD via, then up to the PMOS switches
     set rstb_x 9.5
+    set rstb_low [expr {$top2 - 0.48}]
+    path metal2 0.26 $inv(md4,out) $inv(md4,p) $inv(md4,out) $rstb_low $rstb_x $rstb_low
+
+    # RST from MD5 up to the NMOS switches
     set rst_x 10.0
-    set rst_y $inv(md3,n)
-    path metal2 0.26 $inv(md2,out) $mid1 $rstb_x $mid1 $rstb_x $mid2 [expr {$inv(md3,out) + 0.45}] $mid2
-    via1 [expr {$inv(md3,out) + 0.45}] $mid2
-    rect metal1 [expr {$inv(md3,out) + 0.29}] [expr {$mid2 - 0.16}] [expr {$inv(md3,out) + 0.61}] [expr {$mid2 + 0.16}]
-    wire metal1 0.23 [expr {$inv(md3,out) + 0.45}] $mid2 $inv(md3,x) $mid2
-    wire metal2 0.26 $inv(md3,out) $rst_y $rst_x $rst_y
+    set rst_y $inv(md5,n)
+    wire metal2 0.26 $inv(md5,out) $rst_y $rst_x $rst_y
 
     # PRE from the left lane to the chain and to the follower gate
     set pre_x $precharge(pre_x)
@@ -65,9 +72,11 @@ proc draw_precharge {} {
     rect metal1 [expr {$xv - 0.16}] [expr {$mid1 - 0.16}] [expr {$xv + 0.16}] [expr {$mid1 + 0.16}]
     wire metal1 0.23 $xv $mid1 $inv(mi,x) $mid1
 
-    # AZ down to the latch
-    set az_x $inv(md5,out)
-    bar metal2 0.26 $az_x $bottom $az_x $inv(md5,n)
+    # AZ down to the latch, jogged below the lower row to the latch's x
+    set az_x 3.325
+    set az_y [expr {$bottom2 - 0.2}]
+    path metal2 0.26 $inv(md3,out) $inv(md3,n) $inv(md3,out) $az_y $az_x $az_y
+    bar metal2 0.26 $az_x $bottom $az_x $az_y
     set precharge(az_x) $az_x
 
     # follower MD, drain to VDD, source on X straight below the clamp
@@ -92,7 +101,7 @@ proc draw_precharge {} {
     device mrp sky130_fd_pr__pfet_01v8_lvt 13.8 $py w 2 l 0.35 nf 4 guard 1 topc 0
     lassign [lindex [gates mhp bottom] 0] x rstb_y
     wire metal1 0.23 $x $rstb_y [lindex [gates mrp bottom] end 0] $rstb_y
-    wire metal2 0.26 $rstb_x $mid2 $rstb_x $rstb_y
+    wire metal2 0.26 $rstb_x $rstb_low $rstb_x $rstb_y
     via1 $rstb_x $rstb_y
     wire metal1 0.23 $rstb_x $rstb_y $x $rstb_y
 
