@@ -78,8 +78,8 @@ crossings: all
 	signoff run scripts/crossings.toml --out build/signoff/crossings
 
 # the trip with mismatch in one group of blocks at a time, two seeds each
-MISMATCH_GROUPS := tapox_bitcell tapox_clamp tapox_refbranch tapox_precharge tapox_preamp tapox_latch \
-	"tapox_fgdrv tapox_wsdrv tapox_rlbuf tapox_bias"
+MISMATCH_GROUPS := tapox_clamp tapox_refbranch tapox_precharge tapox_preamp tapox_latch \
+	"tapox_bitcell tapox_fgdrv tapox_wsdrv tapox_rlbuf tapox_bias"
 mismatch-table: all
 	@for group in $(MISMATCH_GROUPS); do \
 		out=build/signoff/mismatch-$$(echo $$group | tr ' ' '-'); \

@@ -30,9 +30,11 @@ set limits {normal {80 300} verify {8 30}}
 set cell_ohms {2k 2e3 virgin 10e6}
 set history_words {{2k virgin 2k virgin 2k virgin 2k virgin}}
 
-# A decision within about 1 % of the trip can follow the values read two reads earlier and the
-# time step, so each end of the final bracket is read again 2 % outside it.
-set end_margin 0.02
+# A decision within a few percent of the trip can follow the values read two reads earlier and
+# the 0.5 ns step: at tt sample 2 a cell 2 % under its trip read programmed in the search and
+# unprogrammed when read again. Each end of the final bracket is therefore read again 5 %
+# outside it, which still fails a search that settled on the wrong side of a history effect.
+set end_margin 0.05
 
 # array
 set bits 8

@@ -13,20 +13,30 @@ level on the sky130A kit.
                     [fgdrv x16] -- FG[15:0] (VRL in read)  |
  [seq] -- WL[15:0] -> [wsdrv x16] -- WS[15:0] --+          |
    |  \-- PRE CLE STB RANGE_Q FGP PD INHB       v          v
-   |           column x8:  [bitcell x16] -- BL -- [clamp] -- SN --+-- [latch] -- DOUT
+   |           column x8:  [bitcell x16] -- BL -- [clamp] -- SN --+-- [latch: gain stage, StrongARM] -- DOUT
    |                       [prog] [precharge] (SN reset, SH hold) |
-   |          [refbranch: RN -> SRN | RV -> SRV, replicas] ----- [preamp]
+   |          [refbranch: RN -> SRN | RV -> SRV, replicas] ----- [preamp: mirrors, catches]
  [bias] -- VCLN, VMID, IBIAS (self-biased, with start-up)
 ```
 
 Each column senses its cell against its own replica reference on the same read-level rail VRL.
-The clamp follower holds the bitline near 0.25 V, so every cell sees about 0.15 V. Two reference
+The clamp follower holds the bitline near 0.23 V, so every cell sees about 0.13 V. Two reference
 branches repeat the cell path (clamp, cascode, res_high_po) into mirror diodes of their own: SRN
-(155 kOhm, one unit) and SRV (15.5 kOhm, ten units), both always running, so the RANGE pin only
-selects which mirror output reaches the sense node and moves no bias node. The word line rises
-with precharge and the clamp device itself settles the bitline, so it takes over without a step,
-and every bitline is held at VSS between reads. The latch compares the sense node SN at the strobe
-with its own level at the start of sensing (SH).
+(155 kOhm, one unit of W 7, L 7) and SRV (15.5 kOhm, ten units of W 2, L 2), both always running.
+RANGE and CLE pick which mirror output reaches the sense node SN, and only while CLE is high; an
+output that is not connected is caught in saturation near VDD by an lvt PMOS gated by VMID, so no
+output ever runs in triode and the diodes stay static. The word line rises with precharge, the
+clamp drain is precharged by an NMOS follower, and every bitline is held at VSS between reads.
+
+SN integrates the difference between the mirror current and the cell current from the end of its
+reset to the strobe. An lvt gain stage (gain about 7) amplifies SN against SH, its sampled start
+level, into the StrongARM latch through two 25 fF coupling capacitors. The StrongARM inputs are
+held at VMID until auto-zero ends, which is just before the SN reset ends, so the gain stage's
+offset is stored and the StrongARM sees only the change of SN during sensing, ten times larger
+than the StrongARM's own offset at 10 % from the trip.
+
+A read takes nine clocks of 4 ns: precharge for three with the word line up, sense for three,
+strobe on the sixth edge, then two clocks of bitline reset.
 
 ## Results
 
