@@ -160,9 +160,9 @@ about 3 %. Three changes give the latch a large signal and a small offset:
   SN is about 40 fF.
 * An lvt gain stage (W 2, L 0.5 pair, 65 kOhm loads, gain about 7 at tt and 11 at ss_cold)
   drives the StrongARM through 25 fF coupling capacitors. The StrongARM inputs are held at VMID
-  until AZ falls, about 1.2 ns after the SN reset ends, so the gain stage's own offset and the
-  transients of the reset are stored and the StrongARM sees only the change of SN from then to
-  the strobe. Its input pair is W 4, L 0.5 (4.7 mV sigma), about 0.7 mV at SN.
+  until AZ falls, just before the SN reset ends, so the gain stage's own offset is stored and the
+  StrongARM sees only the change of SN from then to the strobe. Its input pair is W 4, L 0.5
+  (4.7 mV sigma), about 0.7 mV at SN.
 * Sensing lasts three clocks. With a two-clock sense the auto-zero release left 4.6 ns of
   integration at ss_cold.
 
@@ -342,3 +342,18 @@ Three changes keep a run near the CPU time of the old bench:
 
 A run at tt then has 60 reads. Run side by side on the same machine, the old bench took 210 CPU
 seconds and the present one 186 s.
+
+Verify reads of unprogrammed cells at ff_hot
+--------------------------------------------
+
+The first build released auto-zero about 1.2 ns after the SN reset, so that the reset's charge
+injection would be stored too. In the readback at ff_hot every unprogrammed cell read as
+programmed in the verify range (61 misreads). Ten mirror units push about 190 mV/ns into SN, so
+SN had risen well past the gain stage's linear range before auto-zero ended, the offset storage
+kept a saturated output, and the StrongARM saw only the small change after it. Its kickback,
+which pulls both inputs down by 0.4 to 0.6 V and more on the side with the higher gate, then
+decided. Auto-zero now ends first (one slow inverter after E1 plus the fixed delay) and the SN
+reset one and two slow stages later, so the gain stage always starts balanced and a strong cell
+drives its output fully. The reset's own injection is now part of the signal, a fixed offset
+that moves the trip by a few percent at every corner alike. The readback at ff_hot (schematic,
+``signoff sim``) then read every word in both ranges with no misread.
