@@ -5,8 +5,8 @@ set refbranch(srn_x) 16.845
 set refbranch(srv_x) 23.045
 set refbranch(vrl_x) 0.0
 
-# res_high_po lengths are per segment, trimmed so that Magic extracts 327.7 and 65.7 um in all
-set refbranch(rn_segment) 27.40
+# res_high_po lengths are per segment, trimmed so that Magic extracts 268.5 and 65.7 um in all
+set refbranch(rn_segment) 22.47
 set refbranch(rv_segment) 22.12
 
 # drawn as the cell clamp in tapox_clamp, dummies and ring included, on the same row

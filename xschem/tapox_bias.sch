@@ -127,11 +127,11 @@ C {lab_pin.sym} 420 720 0 0 {name=l74 sig_type=std_logic lab=VCLN}
 C {lab_pin.sym} 460 750 0 1 {name=l75 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 460 720 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {64 normal-reference clamps on VCLN} 480 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 880 720 0 0 {name=RM W=5.73 L=41.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 720 0 0 {name=RM W=5.73 L=34.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 690 0 0 {name=l77 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 880 750 0 0 {name=l78 sig_type=std_logic lab=VRL}
 C {lab_pin.sym} 860 720 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {155k/64 to VRL like the normal reference resistor} 920 670 0 0 0.2 0.2 {}
+T {127k/64 to VRL like the normal reference resistor} 920 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 720 0 0 {name=CVM model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1320 690 0 0 {name=l80 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1320 750 0 0 {name=l81 sig_type=std_logic lab=VDD}

@@ -22,11 +22,11 @@ C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {replica cascode, as the cell} 300 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RN W=0.69 L=327.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RN W=0.69 L=268.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 520 30 0 0 {name=l10 sig_type=std_logic lab=VRL}
 C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {155 kOhm, the window centre: the column trips within a few percent of its reference} 540 -50 0 0 0.2 0.2 {}
+T {127 kOhm: the column trips near 1.2 times its reference, which centres the trip on 155 kOhm} 540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MCV L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l12 sig_type=std_logic lab=SRV}
 C {lab_pin.sym} 20 230 0 0 {name=l13 sig_type=std_logic lab=BV}
