@@ -357,3 +357,48 @@ reset one and two slow stages later, so the gain stage always starts balanced an
 drives its output fully. The reset's own injection is now part of the signal, a fixed offset
 that moves the trip by a few percent at every corner alike. The readback at ff_hot (schematic,
 ``signoff sim``) then read every word in both ranges with no misread.
+
+Mismatch contribution of each block
+-----------------------------------
+
+The trip bench was run at tt with the kit's mismatch switched on in one group of blocks at a time
+(``make mismatch-table``: ``TAPOX_MISMATCH_BLOCKS`` turns mismatch off locally in every other
+leaf subcircuit), two seeds a group, eight columns a seed, on 2026-12-20, schematic. The search
+brackets each trip to 7.5 %, so spreads under about 2 % do not show. The first three groups ran
+with the 155 kOhm normal reference (trip near 189 kOhm) and the last three after it was changed
+to 127 kOhm (trip near 147 kOhm); the spreads are relative and comparable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch in
+     - normal, sigma of ln R
+     - verify, sigma of ln R
+   * - latch (gain stage, offset storage, StrongARM)
+     - 8.3 %
+     - 4.5 %
+   * - preamp (mirrors, catches, switches)
+     - 3.7 %
+     - 5.7 %
+   * - reference branch (replica clamps, cascodes, resistors)
+     - 3.2 %
+     - 1.8 %
+   * - clamp
+     - 2.9 %
+     - 2.9 %
+   * - bit cells, word drivers, read-level buffer, bias
+     - 3.2 %
+     - under 2 %
+   * - precharge (reset and hold switches)
+     - under 2 %
+     - under 2 %
+
+Their root sum is about 10 % in the normal range and 8 % in the verify range, against 18 % and
+6.6 % for the first circuit, and above the 6 % and 4 % that this revision aimed at. The latch
+still dominates. In the slice runs of the revised circuit, the StrongARM's kickback pulled both
+of its floating inputs down by 0.4 to 0.6 V at the strobe and cancelled most of the stored
+difference, so the StrongARM's own offset (4.7 mV sigma for its W 4, L 0.5 pair) reaches the
+decision almost undivided by the gain stage. The verify mirror, ten units of 2/2, is the second
+contributor in the verify range. The next step is to isolate the StrongARM inputs from their
+coupling capacitors (a source follower or a second, clamped gain stage) and to give the verify
+units more area.

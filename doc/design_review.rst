@@ -116,9 +116,11 @@ reviewed again before it was built (H1 to L2 below).
        0.45 mV per percent of resistance, while the static path (clamps, mirror, resistors) is
        worth about 3 %.
      - A gain stage with output offset storage before the StrongARM, a sense node without its
-       32 fF capacitor, a third sense clock, and mirror units of 49 um2. The mismatch
-       contribution of each block is in the design notes.
-     - trip, 20 seeds at tt; ``make trip-seeds`` at ss_cold and ff_hot
+       32 fF capacitor, a third sense clock, and mirror units of 49 um2. The contribution table
+       (design notes) puts the normal spread near 10 % and the verify spread near 8 %, so the
+       6 % and 4 % aimed at are not reached. The latch is still the largest part, because the
+       StrongARM's kickback cancels most of the stored difference on its floating inputs.
+     - trip, 20 seeds at tt; ``make trip-seeds`` at ss_cold and ff_hot; ``make mismatch-table``
    * - D2
      - high
      - SRN moved 18 mV in the first reads and 13 to 17 mV at each range change; a verify read
@@ -126,8 +128,9 @@ reviewed again before it was built (H1 to L2 below).
        verify read. The idle output was parked at VDD in triode, and the sense node rose to
        VDD between reads, so the channel charge of the 25 um2 outputs moved the diodes.
      - Outputs reach SN only while CLE is high and are otherwise held in saturation near VDD by
-       catch devices gated by VMID; no output is parked in triode. The diodes now move by under
-       1 mV over any read sequence. The latch starts every read from auto-zero.
+       catch devices gated by VMID; no output is parked in triode. The diodes now move by about
+       1 mV over any read sequence, and the trip bench finds the same trip after every history
+       at tt. The latch starts every read from auto-zero.
      - trip after each history
    * - D3
      - high
@@ -139,10 +142,12 @@ reviewed again before it was built (H1 to L2 below).
    * - D4
      - medium
      - 1.2 to 1.8 mV per percent of resistance at the comparator.
-     - Gain stage (about 7) and a smaller sense node: 10 to 19 mV at the sense node and more than
-       70 mV at the StrongARM for 10 % from the normal trip, against an input-referred
-       comparator offset of about 0.7 mV (StrongARM 4.7 mV over the gain).
-     - trip, 20 seeds; the design notes give the signal at each corner
+     - Gain stage (about 7) and a smaller sense node: 10 to 19 mV at the sense node for 10 %
+       from the normal trip, eight times the first circuit's. The offset that the decision sees
+       is larger than the StrongARM's 4.7 mV over the gain, because of the kickback (D1): the
+       latch alone spreads the normal trip by 8.3 %, so the signal at 10 % from the trip is only
+       about one sigma of it. Not met.
+     - trip, 20 seeds; ``make mismatch-table``
    * - D5
      - medium
      - Thin-oxide stress 1.9807 V at ff_hot and fs_cold: VDD rose during the VPP edge.
