@@ -82,10 +82,11 @@ proc column_net {port column} {
     error "tapox_column port $port has no bench net"
 }
 
-# leaf net to flat ngspice node
+# Leaf net to flat ngspice node. The column is simulated extracted, where a net inside a leaf
+# instance (x1/n in the schematic) is named x1_n.
 proc flat_node {net leaf_ports instance_nets column_ports column_nets column instance} {
     set index [lsearch -exact $leaf_ports $net]
-    if {$index < 0} { return [string tolower "xcolumn$column.$instance.$net"] }
+    if {$index < 0} { return [string tolower "xcolumn$column.${instance}_$net"] }
     set column_side [lindex $instance_nets $index]
     set index [lsearch -exact $column_ports $column_side]
     if {$index < 0} { return [string tolower "xcolumn$column.$column_side"] }
