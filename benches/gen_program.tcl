@@ -82,11 +82,10 @@ proc column_net {port column} {
     error "tapox_column port $port has no bench net"
 }
 
-# Leaf net to flat ngspice node. The column is simulated extracted, where a net inside a leaf
-# instance (x1/n in the schematic) is named x1_n.
+# leaf net to flat ngspice node
 proc flat_node {net leaf_ports instance_nets column_ports column_nets column instance} {
     set index [lsearch -exact $leaf_ports $net]
-    if {$index < 0} { return [string tolower "xcolumn$column.${instance}_$net"] }
+    if {$index < 0} { return [string tolower "xcolumn$column.$instance.$net"] }
     set column_side [lindex $instance_nets $index]
     set index [lsearch -exact $column_ports $column_side]
     if {$index < 0} { return [string tolower "xcolumn$column.$column_side"] }
