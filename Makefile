@@ -9,7 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlist seq cosim decks layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/spice/tapox_column_lvs.spice
+
+# the column for LVS, without the wire loads that the schematic benches carry
+build/spice/tapox_column_lvs.spice: spice/tapox_column.spice
+	@mkdir -p build/spice
+	grep -v '^cw' $< > $@
 
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem

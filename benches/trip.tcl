@@ -280,18 +280,11 @@ proc set_cells {read} {
     return $values
 }
 
-# The search runs on the schematic column with its idle rows merged, so it carries the wiring that
-# the extraction of the drawn column gives on its main nets (tapox_column, Magic, C only).
-set wiring {cwbl BL VSS 39.4f cwsn SN VSS 20.1f cwsh SH VSS 9.8f cwsrn SRN VDD 46.0f cwsrv SRV VDD 57.1f cwx X VSS 5.5f}
 set handle [open [file join $root spice tapox_column.spice]]
 set column [merge_rows [read $handle] trip_column [dict values $rows]]
 close $handle
-set loads {}
-foreach {name a b value} $wiring { lappend loads "$name $a $b $value" }
-set text [string map [list "\n.ends trip_column" "\n[join $loads \n]\n.ends trip_column"] [dict get $column text]]
-if {[string first cwbl $text] < 0} { error "no .ends trip_column line to put the wiring before" }
 set handle [open [file join $work trip_column.spice] w]
-puts $handle $text
+puts $handle [dict get $column text]
 close $handle
 
 set deck [file join $work trip.sp]
