@@ -402,3 +402,17 @@ decision almost undivided by the gain stage. The verify mirror, ten units of 2/2
 contributor in the verify range. The next step is to isolate the StrongARM inputs from their
 coupling capacitors (a source follower or a second, clamped gain stage) and to give the verify
 units more area.
+
+Extracted column at ff_hot
+--------------------------
+
+With the layout key set in signoff/tapox.toml, the readback of the extracted column (Magic,
+capacitance only, 813 fF of wiring) read the pattern with no misread at tt and sf_hot but misread
+72 bits at ff_hot: normal reads from word 5 on and verify reads of unprogrammed cells, the same
+kind of failure that the late auto-zero caused on the schematic. The schematic with the extracted
+loads of BL, SN, SH, SRN, SRV and X reads every word there. The cause is not found yet; the
+parasitics left out of those six loads (SN to VMID 4.2 fF, LA and LB 7.4 fF each, XN to SRN
+2.3 fF, XV to SRV 3.6 fF, the delay chain's own wiring) are the first suspects. Until it is found,
+the benches simulate the schematic column with the six extracted loads, and the access row, which
+names the extracted column, stays open. On the extracted column the access bench gave 26.6 to
+28.3 ns at 1.62 V at every corner.

@@ -136,9 +136,13 @@ reviewed again before it was built (H1 to L2 below).
      - high
      - The first decision of each range followed another history and the search never looked
        back: 96 of 160 normal trips at ss_cold sat on the grid point under the first probe.
-     - A read of the same range before the first probe, the final bracket read again (the run
-       fails when both ends read alike), a bisection after each history.
-     - trip; tcltest of the bracket check
+     - A read plan that puts a known history before every decision: a history word (2 kOhm cells
+       in even columns, virgin cells in odd ones) in the same range or in the other range, and
+       warm-up reads before the first probe. The final bracket is read again 5 % outside each end,
+       and the run fails when both ends read alike. With the revised sense path the four
+       histories give the same trip in every column at tt (grid of 7.5 %); at ss_cold they differ
+       by one grid step. Each column sees one of the two cell histories, not both.
+     - trip; tcltests of the plan and of the bracket check
    * - D4
      - medium
      - 1.2 to 1.8 mV per percent of resistance at the comparator.

@@ -140,11 +140,14 @@ precharge, the preamp and the latch) is drawn in Magic Tcl from the kit's device
 placed in the column frame, which is 48.0 um by 240.0 um (11,520 um2). signoff/column.toml checks
 each block and the whole column, and all pass DRC (the kit's KLayout deck and Magic's rules) and
 LVS; a planted layout fault (tests/faults/mirror_wrong_side.patch) fails the preamp's LVS. The
-column's extracted netlist (Magic, capacitance only) carries 813 fF of wiring. In
-signoff/tapox.toml the column has its layout key, so the readback, access and program benches
-simulate the extracted column. The trip bench runs on the schematic column with its fourteen idle
-rows merged into one instance, which it needs to stay within CI's time, and adds the extracted
-wiring of BL, SN, SH, SRN, SRV and X to it. doc/column_layout.rst gives the floorplan, the pins and
+column's extracted netlist (Magic, capacitance only) carries 813 fF of wiring. Simulated
+extracted in the readback, it reads the pattern at tt and sf_hot but misreads 72 bits at ff_hot
+(doc/design_notes.rst), so signoff/tapox.toml does not give the column its layout key yet, and
+the benches simulate the schematic column with the extracted wiring of BL, SN, SH, SRN, SRV and X
+as lumped loads (spice/tapox_column.spice; LVS compares the layout with the same netlist less
+those loads). On the extracted column the access bench gave 26.6 to 28.3 ns at 1.62 V at every
+corner. The trip bench merges the fourteen idle rows of the column into one instance to stay
+within CI's time. doc/column_layout.rst gives the floorplan, the pins and
 the extracted loads, and doc/tapox_column.png shows the layout.
 
 ## Simulation notes
