@@ -416,3 +416,16 @@ parasitics left out of those six loads (SN to VMID 4.2 fF, LA and LB 7.4 fF each
 the benches simulate the schematic column with the six extracted loads, and the access row, which
 names the extracted column, stays open. On the extracted column the access bench gave 26.6 to
 28.3 ns at 1.62 V at every corner.
+
+Normal reads after verify reads at ff_hot
+-----------------------------------------
+
+The trip bench at ff_hot fails its own end check: in the range-change search a normal read that
+follows a verify read trips near 290 kOhm (final bracket 281 to 302 kOhm), while the same
+columns trip near 140 kOhm after a normal read, and reads of the bracket repeated at the end
+disagree with the search. The time step is not the cause (0.2 ns gives the same sixteen
+failures as 0.5 ns). With 20 seeds at ff_hot (``make trip-seeds``) the verify searches fail the
+same way in 18 seeds. A trip that moves up means the cell meets less reference current after a
+verify read. The suspects are the catches, whose leakage at 85 C grows exponentially as VMID
+sags after eight columns of verify reads, and the idle verify output's path at 85 C. The corner
+rows of the trip bench are therefore not measured at ff_hot, and CI fails on them.

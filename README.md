@@ -40,66 +40,47 @@ strobe on the sixth edge, then two clocks of bitline reset.
 
 ## Results
 
-Every figure below is from the schematic (leaf netlists from xschem, junction areas on every
-device, estimated wire loads in the column and macro netlists), simulated with ngspice by
-`signoff run signoff/tapox.toml` in a fresh clone (the CI job) on 2026-12-19. No figure comes from
-an extracted layout or from a model. One column is drawn (see Layout below).
+The figures below are from the schematic (leaf netlists from xschem, junction areas on every
+device, the column's main nets loaded with the capacitance of its extracted layout), simulated with
+ngspice by `signoff run signoff/tapox.toml` in a fresh clone (the CI job, `bash .ci/run`) on
+2026-12-20 at commit 75d98ae, unless a row says otherwise. No figure comes from a model.
 
 | specification row (bench) | limit | figure | run |
 |---|---|---|---|
 | pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | 5 corners |
-| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 21.2 to 21.9 ns; the row asks for the drawn column, which does not exist yet | 5 corners at 1.62 V |
-| normal trip resistance (trip) | 80 to 300 kOhm | 92.17 (ss_cold) to 203.4 (ss_cold), 163.9 to 176.1 at tt; see Trip and read history | 5 corners |
-| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 99.05 to 336.6, above 300 in seeds 7 and 10, missed; seeds 5, 16 and 17 failed the second reading of a bracket, not measured | tt, 20 seeds |
-| verify trip resistance (trip) | 8 to 30 kOhm | 13.21 (ff_hot) to 23.49 (ss_cold), 16.39 to 20.34 at tt | 5 corners |
-| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 13.21 to 23.49; seeds 5, 16 and 17 not measured, as above | tt, 20 seeds |
-| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.899 (ff_hot) to 2.173 (fs_cold), 1.782 to 2.108 over the seeds | 5 corners, 20 seeds |
-| peak read current of a cell (readback) | 60 uA | 14.3 (ss_cold) to 30.6 (fs_cold) | 5 corners |
-| virgin oxide during reads (readback) | 1.2 V | 0.47 (sf_hot) to 0.62 V (fs_cold) | 5 corners |
-| thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 to 1.80 V at the 1.62 V and 1.8 V corners; 1.9805 V at ff_hot and 1.9807 V at fs_cold, missed | 5 corners at VPP 5.25 V |
-| read energy of a word of 2 kOhm cells (readback) | 90 pJ | 20.3 pJ at tt, without the sequencer's own switching (see below) | tt |
-| read-level buffer phase margin (stability) | 45 degrees | 53.4 (fs_cold) to 58.4 (ff_hot), worst of three loads | 5 corners |
+| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 25.6 (ff_hot) to 26.5 ns (ss_cold) on the schematic; 26.6 to 28.3 ns on the extracted column (commit 8d892c4); the row names the extracted column and stays open (see Layout) | 5 corners at 1.62 V |
+| normal trip resistance (trip) | 80 to 300 kOhm | 132.1 (sf_hot) to 176.1 kOhm (ss_cold), 141.9 to 152.5 at tt, after every history; at ff_hot the run fails its own end check (a normal read right after a verify read trips near 290 kOhm, see doc/design_notes.rst), so the corner rows are not measured and CI fails | 5 corners, every history |
+| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 106.4 to 203.4 kOhm over the 160 columns, no end-check failure | tt, 20 seeds |
+| verify trip resistance (trip) | 8 to 30 kOhm | 14.19 (fs_cold) to 17.61 kOhm (ss_cold), 15.25 at tt; ff_hot as above | 5 corners, every history |
+| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 12.29 to 17.61 kOhm | tt, 20 seeds |
+| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.843 (sf_hot) to 1.996 (fs_cold); 1.723 to 1.923 over the 20 seeds | 5 corners, 20 seeds |
+| peak read current of a cell (readback) | 60 uA | 13.8 (ss_cold) to 30.7 uA (ff_hot) | 5 corners |
+| virgin oxide during reads (readback) | 1.2 V | 0.42 (sf_hot) to 0.47 V (fs_cold) | 5 corners |
+| thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.9795 V (ff_hot) and 1.9796 V (fs_cold) | 5 corners at VPP 5.25 V |
+| read energy of a word of 2 kOhm cells (readback) | 90 pJ | 51.2 pJ at tt, without the sequencer's own switching | tt |
+| read-level buffer phase margin (stability) | 45 degrees | 55.1 (fs_cold) to 60.3 degrees | 5 corners |
 | bias and buffer start-up (startup) | started | 1 at every corner | 5 corners |
-| preamp offset sigma (offset) | stretch 2 mV | 2.82 mV, missed | tt, 20 seeds |
+| preamp offset sigma (offset) | stretch 2 mV | 2.05 mV, missed | tt, 20 seeds |
+
+The trip search brackets each trip to 7.5 %, and a figure is the middle of its bracket, so 141.9
+and 152.5 kOhm are neighbouring grid points. At the five corners every column is searched after
+four histories (a 2 kOhm or a virgin word read just before, in the same range or in the other);
+the largest difference between histories of one column was one grid step. The 20 seeds run the
+same-range histories only.
 
 The read energy leaves out the sequencer's own switching, because the whole-macro benches run the
-sequencer as RTL (see Simulation notes). A separate transistor-level run of the synthesised
-sequencer (3,433 transistors, tt, 1.8 V) drew 13.2 pJ over one read cycle and 10.8 pJ over an idle
-one, so a read costs about 34 pJ in all. That run is not part of CI.
+sequencer as RTL. A separate transistor-level run of the synthesised sequencer (3,433
+transistors, tt, 1.8 V) drew 13.2 pJ over one read cycle of the earlier eight-clock read, so a
+read costs about 65 pJ in all. That run is not part of CI and was not repeated for the nine-clock
+read.
 
-The trip rows come from the present trip search, run with `signoff sim` on 2026-12-20 at the
-five corners and the 20 seeds; the other rows are from the CI run above.
+Runs outside CI, each recorded with its misses:
 
-### Trip and read history
-
-The trip bench bisects the test row of every column after a fixed read history. A history word,
-with 2 kOhm cells in the even columns and virgin cells in the odd ones, is read right before each
-decision, either in the same range within a run of reads in that range, or in the other range.
-Each figure below is the middle of a final bracket 7.5 % wide, and at a corner all eight columns
-agree.
-
-| corner | normal, same range, after 2 kOhm | normal, same range, after virgin | normal, range change, after 2 kOhm | normal, range change, after virgin | verify, same range, after 2 kOhm | verify, same range, after virgin | verify, range change, after 2 kOhm | verify, range change, after virgin |
-|---|---|---|---|---|---|---|---|---|
-| tt | 176.1 | 176.1 | 163.9 | 163.9 | 20.34 | 18.93 | 16.39 | 16.39 |
-| ss_cold | 92.17 | 176.1 | 152.5 | 203.4 | 21.86 | 23.49 | 18.93 | 20.34 |
-| ff_hot | 122.9 | 122.9 | 114.4 | 114.4 | 15.25 | 15.25 | 13.21 | 13.21 |
-| sf_hot | 189.3 | 189.3 | 176.1 | 176.1 | 20.34 | 20.34 | 17.61 | 17.61 |
-| fs_cold | 163.9 | 163.9 | 152.5 | 152.5 | 18.93 | 17.61 | 16.39 | 16.39 |
-
-All figures are in kOhm. A range change lowers the trip by one to three bracket widths, except in
-the normal range at ss_cold, where it raises it. At ss_cold a 2 kOhm read before a normal read
-lowers its trip from 176.1 to 92.17 kOhm. Over the seeds the spread between the two histories of
-one column is 7.5 to 15.5 % in the normal range and 15.5 to 24.1 % in the verify range. In seeds
-5, 16 and 17 a bracket read again 2 % outside its ends read the wrong way, so those runs fail. The
-decision there also depends on reads further back than the plan fixes. doc/design_notes.rst
-gives the read plan and its reasons.
-
-The readback also prints the lowest mirror-diode level (0.84 V at ss_cold against a clamp drain
-need of about 0.35 V) and the fuse-gate rise above VRL during the first read (6 to 11 mV).
-
-The read sequence of the macro, at a 4 ns clock, is precharge for three clocks with the word line
-up, sense for two, strobe on the fifth edge, then two clocks of bitline reset, so a read cycle is
-eight clocks (32 ns).
+| run | what it showed |
+|---|---|
+| `make trip-seeds` (commit 75d98ae, schematic) | ss_cold: every seed ran, normal trips 141.9 to 203.4 kOhm, verify 13.21 to 20.34 kOhm, limit ratio 1.636 to 1.956, all inside the windows. ff_hot: the nominal run and 18 of the 20 seeds failed the end check, in both ranges, so no ff_hot figure is valid (doc/design_notes.rst) |
+| `make crossings` (schematic, before the auto-zero order and the 127 kOhm reference) | every row held at the four crossed corners; see doc/design_notes.rst |
+| `make mismatch-table` (schematic) | normal spread about 10 % (latch 8.3 %, preamp 3.7 %, reference branch 3.2 %, clamp 2.9 %), verify about 8 %; see doc/design_notes.rst |
 
 ## Use
 
@@ -156,15 +137,17 @@ The whole-macro benches (readback, access) run the sequencer RTL inside ngspice 
 `d_cosim` (compiled by Verilator's `vlnggen`), with kit buffer cells on its outputs, because the
 kit's device models make ngspice's set-up time grow with the square of the transistor count and
 the 3,400-transistor sequencer would dominate every run. The sequencer's inhibit outputs are tied
-off in those benches. doc/design_notes.rst gives the reasons and what they leave out.
+off in those benches. doc/design_notes.rst gives the reasons and what they leave out. The
+readback, access and trip benches cap the time step at 0.5 ns, which moved the sense signal by
+about 1 mV against 0.02 ns at tt in a slice of eight columns.
 
-| bench | CPU time of one run at tt |
+| bench | CPU time of one run (measured with `time` on `signoff sim`, machine partly loaded) |
 |---|---|
-| readback | about 6.5 min |
-| access | about 3 min |
-| trip (one corner or seed) | about 3 min, 60 reads |
-| program | about 1 min |
+| readback | about 11 min (schematic), about 17 min on the extracted column |
+| access | about 4 min (schematic), about 5 min on the extracted column |
+| trip, a corner (four histories, 60 reads) | about 4.5 min |
+| trip, a mismatch seed (same-range histories) | about 2.5 min |
+| program | about 2.8 min |
 | stability, startup, offset | under 10 s each |
 
-CI runs every row at every corner, with 20 seeds for the mismatch rows; on 8 cores the signoff
-run took 17 minutes.
+The CI run of commit 75d98ae in a fresh clone took 33 minutes on 8 cores and 167 CPU minutes (`time bash .ci/run`), while `make trip-seeds` ran beside it. It failed on the trip bench at ff_hot and passed every other row.
