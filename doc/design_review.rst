@@ -162,7 +162,9 @@ reviewed again before it was built (H1 to L2 below).
    * - D6
      - medium
      - CI took 26 minutes; readback at ss_cold alone 14 minutes.
-     - See the README's bench table.
+     - Readback, access and trip at a 0.5 ns step, idle rows merged in the trip bench, the
+       range-change searches at the five corners only. The CI run of 75d98ae still took 33
+       minutes and 167 CPU minutes, with the nine-clock read and the trip histories; not met.
      - CI wall time
 
 Review of the revised sense path
