@@ -213,7 +213,7 @@ set expression [lindex $sr_terms 0]
 foreach term [lrange $sr_terms 1 end] { set expression "min($expression,$term)" }
 lappend measures ".meas tran sr_min_v param='$expression'"
 
-# the readback decides on tens of millivolts, which a 0.2 ns step resolves as well as 0.02 ns
+# the readback decides on tens of millivolts; a 0.5 ns step moved the sense signal by about 1 mV against 0.02 ns
 write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop 0.5e-9 $after_run]
 
 # access: normal range, each read after the opposite data
