@@ -33,23 +33,23 @@ C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=RLB W=0.35 L=64 model=res_high_
 C {lab_pin.sym} 780 -30 0 0 {name=l12 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 780 30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MGT L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MGT L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l15 sig_type=std_logic lab=GT}
 C {lab_pin.sym} 1060 30 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1060 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {tail about 12 uA} 1080 -50 0 0 0.2 0.2 {}
+T {tail 15 times the normal reference, about 15 uA} 1080 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MGBN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l19 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1320 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l21 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MGBP L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MGBP L=7 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=SRN}
 C {lab_pin.sym} 20 200 0 0 {name=l26 sig_type=std_logic lab=VDD}
-T {tail bias from the static SRN diode, not from VMID, which the resets kick} 40 150 0 0 0.2 0.2 {}
+T {one unit of the SRN diode, W 7 L 7: a short device drifted 2.7x over corners and put the pair in triode at ff, 85 C} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 200 0 0 {name=CCA model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 170 0 0 {name=l27 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 260 230 0 0 {name=l28 sig_type=std_logic lab=LA}
