@@ -417,15 +417,33 @@ the benches simulate the schematic column with the six extracted loads, and the 
 names the extracted column, stays open. On the extracted column the access bench gave 26.6 to
 28.3 ns at 1.62 V at every corner.
 
-Normal reads after verify reads at ff_hot
------------------------------------------
+Gain stage in triode at ff_hot
+------------------------------
 
-The trip bench at ff_hot fails its own end check: in the range-change search a normal read that
-follows a verify read trips near 290 kOhm (final bracket 281 to 302 kOhm), while the same
-columns trip near 140 kOhm after a normal read, and reads of the bracket repeated at the end
-disagree with the search. The time step is not the cause (0.2 ns gives the same sixteen
-failures as 0.5 ns). With 20 seeds at ff_hot (``make trip-seeds``) the verify searches fail the
-same way in 18 seeds. A trip that moves up means the cell meets less reference current after a
-verify read. The suspects are the catches, whose leakage at 85 C grows exponentially as VMID
-sags after eight columns of verify reads, and the idle verify output's path at 85 C. The corner
-rows of the trip bench are therefore not measured at ff_hot, and CI fails on them.
+The trip bench at ff_hot failed its own end check: brackets read again at the end disagreed with
+the search, and a normal read after a verify read seemed to trip near 290 kOhm. A slice run with
+eight test cells of 110 to 150 kOhm in one word showed that the decisions were not following the
+history but the StrongARM's kickback. The gain stage's tail was mirrored from SRN by an lvt PMOS of
+L 1 against the diode's L 7, and that ratio drifted by 2.7 times over the corners. The load drop was
+0.4 V at ss_cold, 0.8 V at tt and 1.1 V at ff_hot, where GA and GB sat at 0.88 V under SN at
+1.46 V, so the pair ran in triode with a gain near 3. The kickback at the strobe (0.5 V on LA and
+LB, 0.35 V on GA and GB, 34 and 46 mV on SN and SH) then outweighed the signal. MGBP is now one unit
+of the SRN diode (W 7, L 7), and the NMOS mirror gives the ratio of 15, so the drop is about 0.5 V
+at every corner and tracks RN. The trip bench at ff_hot then gave 122.9 kOhm and 13.21 kOhm after
+every history, with a limit ratio of 1.883, and at ss_cold 163.9 to 176.1 kOhm and 16.39 kOhm
+(``signoff sim``, schematic, commit a5a5db6).
+
+Previous data carried over by the gain stage at ss_cold
+-------------------------------------------------------
+
+With the tail fixed, the trip at ss_cold still depended on the previous read in the same column:
+158 to 170 kOhm after a read of a 2 kOhm cell, 183 to 196 kOhm after a virgin cell. SN was reset
+to VMID only during precharge, so after each read it sat near a rail for three clocks and the
+gain stage's outputs were saturated. With their RC of 3 to 4 ns they were still moving when
+auto-zero ended, and LB - LA carried 15 to 30 mV of the previous data into the next decision, while
+SN - SH at the strobe was the same after either history. The SN reset, the SH tracking and the
+auto-zero of the latch inputs are now driven from CLE, so they hold whenever CLE is low (in idle,
+in precharge and from the release edge on) and release in the same order after CLE rises. The
+trip bench then gave one value for every history and every column at tt (152.5 kOhm and
+15.25 kOhm), ss_cold (163.9 kOhm and 16.39 kOhm) and ff_hot (122.9 kOhm and 13.21 kOhm)
+(``signoff sim``, schematic).

@@ -229,3 +229,62 @@ differs from the plan where a fix was needed.
      - The added static current is about 16 uA a column, not 7.5 uA.
      - Energy budget corrected; readback prints the read energy.
      - readback
+
+Review of the idle reset and the tail bias
+------------------------------------------
+
+Two changes followed the trip failures at ff_hot and ss_cold: the gain stage's tail mirrored from
+one unit of the SRN diode (15 times), and the SN reset, SH tracking and auto-zero driven from CLE,
+so that they hold whenever CLE is low instead of only during precharge. Before they were built, a
+reviewer with no part in them got the specification, the netlists and the plan, and ran a column
+slice of eight test resistances at ff_hot and ss_cold with both changes patched in. After either
+history in either range every column read programmed at 118 kOhm and unprogrammed at 124 kOhm at
+ff_hot, and flipped between 166 and 175 kOhm at ss_cold; LA - LB at the strobe differed by 1 to
+4 mV between histories. VMID dropped by 52 mV at ff_hot at the release edge after a word of
+2 kOhm cells and was within 19 mV by the next auto-zero release, a common-mode error that differed
+by at most 2 mV between histories.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 38 30 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - medium
+     - The latch and precharge layouts still hold the old bias device and the PRE inverter, and the
+       column and trip netlists the old precharge ports, so LVS fails.
+     - MGBP drawn as one W 7, L 7 finger and MGT as three 10 um fingers; the precharge takes CLE
+       on a new pin routed from the column's CLE lane; column netlist updated.
+     - column.toml (DRC, LVS)
+   * - K2
+     - medium
+     - When STB falls after a read of a 2 kOhm cell at ff_hot, the StrongARM's reset kicks LA to
+       about 2.7 V and, through the coupling capacitor, GA to 3.0 V while SN is 0.06 V, so MGA sees
+       2.93 V from drain to gate. It was there before both changes. No row of the specification
+       covers thin-oxide stress during reads.
+     - Not fixed yet. Asserting auto-zero before STB falls, or clamping LA and LB, would remove it.
+     - none yet, open
+   * - K3
+     - low
+     - At ss_cold the tail node GT sits at 0.10 to 0.12 V, just above the knee of MGT, so a
+       common-mode drop of SN and SH of 40 mV halves the tail current.
+     - None. The gain near the trip stays about 6 and no misread was seen; a shorter MGT or a
+       wider pair would give more room.
+     - trip, readback at ss_cold
+   * - K4
+     - low
+     - At ss_cold auto-zero ends 1.1 ns after CLE rises while GA - GB is still swinging from the
+       CLE edge's kick, which leaves about 3 mV at SN (about 5 % of R) stored.
+     - None. The offset is the same after every history (within 1 to 3 mV) and is part of the
+       trip that the bench measures.
+     - trip after each history at ss_cold
+   * - K5
+     - low
+     - The start-up bench lumped 400 fF on VMID, but with the reset held between reads the sense,
+       hold and latch input nodes of eight columns (about 1.2 pF) hang on VMID during the wake.
+     - The start-up bench now carries 1.2 pF on VMID.
+     - startup

@@ -1,6 +1,6 @@
 set latch(left) 1.2
 set latch(right) 17.1
-set latch(bottom) 7.5
+set latch(bottom) 7.06
 set latch(top) 61.15
 set latch(vdd_x) 8.7
 set latch(vss_x) 10.5
@@ -9,7 +9,7 @@ set latch(sh_x) 11.25
 set latch(az_x) 3.325
 set latch(vmid_x) 16.8
 set latch(stb_x) 1.95
-set latch(dout_x) 14.3
+set latch(dout_x) 2.45
 set latch(srn_y) 12.34
 
 # six segments of this length extract as 63.99 um, the schematic's load is 64 um
@@ -97,15 +97,14 @@ proc draw_latch {} {
     set la_x 11.75
     set la_jog 50.6
 
-    # gain row: tail MGT, pair MGB and MGA sharing a ring side, bias diode MGBN
+    # gain row: pair MGB and MGA sharing a ring side, bias diode MGBN
     set row_top 47.55
-    hang mgt sky130_fd_pr__nfet_01v8 5.925 $row_top w 2 l 1 nf 1 guard 1 topc 0
     hang mgb sky130_fd_pr__nfet_01v8_lvt 8.635 $row_top w 2 l 0.5 nf 1 guard 1
     hang mga sky130_fd_pr__nfet_01v8_lvt 10.565 $row_top w 2 l 0.5 nf 1 guard 1
     hang mgbn sky130_fd_pr__nfet_01v8 13.275 $row_top w 2 l 1 nf 1 guard 1 topc 0
     set gy [sd_y mga 0]
     set gate_top [gate_y mga top]
-    set gate_bottom [gate_y mgt bottom]
+    set gate_bottom [gate_y mgbn bottom]
 
     # GB and GA from the drains to the resistor ends and the capacitor top plates
     set drain_y [expr {$gy + 0.5}]
@@ -116,34 +115,33 @@ proc draw_latch {} {
     path metal2 0.26 [sd_x mga 1] $drain_y $ga_x $drain_y $ga_x $tap_y $ga_tap $tap_y
     via1 $ga_x $end_y
 
-    # GT
+    # GT, from the tail MGT at the bottom
     set tail_y [expr {$gy - 0.5}]
-    foreach {name column} {mgt 1 mgb 1 mga 0} { via1 [sd_x $name $column] $tail_y }
-    wire metal2 0.26 [sd_x mgt 1] $tail_y [sd_x mga 0] $tail_y
+    set gt_x 4.4
+    foreach {name column} {mgb 1 mga 0} { via1 [sd_x $name $column] $tail_y }
+    wire metal2 0.26 $gt_x $tail_y [sd_x mga 0] $tail_y
+    via2 $gt_x $tail_y
 
-    # NB on the bottom gates, MGBN as a diode
-    foreach name {mgt mgbn} { via1 [lindex [gates $name bottom] 0 0] $gate_bottom }
+    # NB on the bottom gate, MGBN as a diode
+    set gx [lindex [gates mgbn bottom] 0 0]
+    via1 $gx $gate_bottom
     set x [sd_x mgbn 0]
-    rect metal1 [expr {$x - 0.13}] [expr {$gate_bottom - 0.16}] [lindex [gates mgbn bottom] 0 0] [sd_y mgbn 0]
+    rect metal1 [expr {$x - 0.13}] [expr {$gate_bottom - 0.16}] $gx [sd_y mgbn 0]
     via1 $x $gate_bottom
     set nb_x 16.15
-    wire metal2 0.26 [lindex [gates mgt bottom] 0 0] $gate_bottom $nb_x $gate_bottom
+    wire metal2 0.26 $x $gate_bottom $nb_x $gate_bottom
     via2 $nb_x $gate_bottom
 
-    # gain row sources and rings to VSS, the bias pair through its upper ring side
+    # gain row sources and rings to VSS, MGBN through its upper ring side
     foreach name {mgb mga} { lassign [strap_tap $name bottom] x1 row_vss }
-    foreach {name column} {mgt 0 mgbn 1} {
-        lassign [strap_tap $name top] x1 y
-        set x [sd_x $name $column]
-        wire metal1 0.23 $x [sd_y $name $column] $x $y
-    }
+    lassign [strap_tap mgbn top] x1 y
+    set x [sd_x mgbn 1]
+    wire metal1 0.23 $x [sd_y mgbn 1] $x $y
     wire metal1 0.29 3.9 $row_vss 14.6 $row_vss
 
-    # the bias pair's rings only abut the pair's rings, so tie them down to the rail
-    foreach {name side} {mgt left mgbn right} {
-        lassign [strap_tap $name $side] x y1 x y2
-        wire metal1 0.29 $x $row_vss $x $y1
-    }
+    # MGBN's ring only abuts MGA's ring, so tie it down to the rail
+    lassign [strap_tap mgbn right] x y1 x y2
+    wire metal1 0.29 $x $row_vss $x $y1
     via123 $vss_x $row_vss
 
     # SN and SH from the upper edge, down between the capacitors to the gates, with a VSS
@@ -353,74 +351,115 @@ proc draw_latch {} {
     }
     via123 11.35 $bottom1
 
-    # the first logic row takes VDD from the load row above, and both rows need one
-    # well because they sit closer than the n-well spacing of 1.27 um
-    wire metal1 0.23 [sd_x mpa 1] $sa_vdd [sd_x mpa 1] 28.4
-    rect nwell 4.1 28.3 15.1 29.0
+    # output buffer MO2 MO1 left of the first logic row, on its VDD rail
+    set buffer_bottom [expr {28.4 - 2 - 1 - 3.5}]
+    inverter mo2 2.84 28.4 $buffer_bottom pfet_01v8 2 0.15 nfet_01v8 1 0.15
+    inverter mo1 4.95 28.4 $buffer_bottom pfet_01v8 0.84 0.15 nfet_01v8 0.42 0.15
+    wire metal1 0.29 2.1 28.4 6.475 28.4
+    wire metal1 0.29 2.1 $buffer_bottom 5.65 $buffer_bottom
+    link mo1 mo2 [expr {$buffer_bottom + 3.19}]
 
-    # second logic row: QB = NAND(AS, Q), Q = NAND(BS, QB), then the output buffer
+    # the first logic row and the buffer take VDD from the load row above, and all three
+    # need one well because they sit closer than the n-well spacing of 1.27 um
+    wire metal1 0.23 [sd_x mpa 1] $sa_vdd [sd_x mpa 1] 28.4
+    rect nwell 1.8 28.3 15.1 29.0
+    rect nwell 5.9 25.985 6.3 28.665
+
+    # second logic row: QB = NAND(AS, Q), Q = NAND(BS, QB), over MGBP and right of MGT
     set top2 22.81
-    set bottom2 [expr {$top2 - 2 - 1 - 3.5}]
-    nand mqb 5.12 $top2 $bottom2
-    nand mq 8.28 $top2 $bottom2
-    inverter mo1 11.97 $top2 $bottom2 pfet_01v8 0.84 0.15 nfet_01v8 0.42 0.15
-    inverter mo2 14.08 $top2 $bottom2 pfet_01v8 2 0.15 nfet_01v8 1 0.15
-    wire metal1 0.29 4.365 $top2 14.835 $top2
-    wire metal1 0.29 4.365 $bottom2 14.835 $bottom2
+    set bottom2 16.31
+    set nand_x 8.8
+    nand mqb $nand_x $top2 $bottom2
+    nand mq [expr {$nand_x + 4 * [stripe 0.15]}] $top2 $bottom2
+    set nand_right [expr {$inv(mq,xb) + 0.755}]
+    wire metal1 0.29 [expr {$nand_x - 0.755}] $top2 $nand_right $top2
     via123 8.3 $top2
     via123 $vss_x $bottom2
 
     # AS and BS down on metal3, QB across on metal3, Q back on metal2
-    foreach {from y x gate} [list mia2 20.6 5.72 $inv(mqb,x) mib2 19.8 8.88 $inv(mq,x)] {
+    foreach {from y gate} {mia2 20.6 mqb mib2 19.8 mq} {
         set xo $inv($from,out)
+        set x [expr {$inv($gate,x) + 0.6}]
         via2 $xo $inv($from,n)
         path metal3 0.3 $xo $inv($from,n) $xo $y $x $y
         via12 $x $y
-        wire metal1 0.23 $x $y $gate $y
+        wire metal1 0.23 $x $y $inv($gate,x) $y
     }
     set qb_y 19.0
+    set x [expr {$inv(mq,x) + 1.0}]
     via2 $inv(mqb,out) $qb_y
-    wire metal3 0.3 $inv(mqb,out) $qb_y 9.28 $qb_y
-    via12 9.28 $qb_y
-    wire metal1 0.23 9.28 $qb_y $inv(mq,xb) $qb_y
+    wire metal3 0.3 $inv(mqb,out) $qb_y $x $qb_y
+    via12 $x $qb_y
+    wire metal1 0.23 $x $qb_y $inv(mq,xb) $qb_y
     set q_y 20.2
     set xv [expr {$inv(mqb,xb) + 0.45}]
     wire metal2 0.26 $inv(mq,out) $q_y $xv $q_y
     via1 $xv $q_y
     rect metal1 [expr {$xv - 0.16}] [expr {$q_y - 0.16}] [expr {$xv + 0.16}] [expr {$q_y + 0.16}]
     wire metal1 0.23 $xv $q_y $inv(mqb,xb) $q_y
-    set q_y 21.0
-    set xv [expr {$inv(mo1,x) - 0.45}]
-    wire metal2 0.26 $inv(mq,out) $q_y $xv $q_y
-    via1 $xv $q_y
-    rect metal1 [expr {$xv - 0.16}] [expr {$q_y - 0.16}] [expr {$xv + 0.16}] [expr {$q_y + 0.16}]
-    wire metal1 0.23 $xv $q_y $inv(mo1,x) $q_y
-    link mo1 mo2 19.5
 
-    # DOUT straight down past the bias PMOS
-    bar metal2 0.26 $latch(dout_x) $latch(bottom) $latch(dout_x) $inv(mo2,n)
+    # Q to MO1 on metal2 between the NAND rail and the first logic row, under AS and BS
+    set q_y 22.35
+    set gate_y 24.3
+    set xv [expr {$inv(mo1,out) + 0.45}]
+    path metal2 0.26 $inv(mq,out) $inv(mq,p) $inv(mq,out) $q_y $xv $q_y $xv $gate_y
+    via1 $xv $gate_y
+    rect metal1 [expr {$xv - 0.16}] [expr {$gate_y - 0.16}] [expr {$xv + 0.16}] [expr {$gate_y + 0.16}]
+    wire metal1 0.23 $xv $gate_y $inv(mo1,x) $gate_y
 
-    # bias PMOS MGBP: gates along the bottom to SRN, sources up to VDD, drains to NB
-    hang mgbp sky130_fd_pr__pfet_01v8_lvt 9.6 15.9 w 2.5 l 1 nf 8 guard 1 topc 0
-    set gy [gate_bar mgbp bottom]
-    wire metal1 0.23 [lindex [gates mgbp bottom] end 0] $gy 15.0 $gy
-    via12 15.0 $gy
-    bar metal3 0.3 15.0 $gy $latch(right) $gy
+    # DOUT down the left edge over the ring of MGT
+    set y [expr {$buffer_bottom - 1.4}]
+    path metal2 0.26 $inv(mo2,out) $inv(mo2,n) $inv(mo2,out) $y $latch(dout_x) $y
+    bar metal2 0.26 $latch(dout_x) $latch(bottom) $latch(dout_x) $y
+
+    # tail MGT and bias PMOS MGBP side by side along the lower edge, both with their gates
+    # at the bottom
+    hang mgt sky130_fd_pr__nfet_01v8 4.99 18.85 w 10 l 1 nf 3 guard 1 topc 0
+    hang mgbp sky130_fd_pr__pfet_01v8_lvt 12.38 15.9 w 7 l 7 nf 1 guard 1 topc 0
+
+    # MGT sources to its ring, the ring to the NAND rail and to the buffer rail
+    lassign [strap_tap mgt top] x1 tail_vss
+    foreach column {0 2} {
+        set x [sd_x mgt $column]
+        wire metal1 0.23 $x [sd_y mgt $column] $x $tail_vss
+    }
+    lassign [strap_tap mgt right] x
+    wire metal1 0.29 $x $bottom2 $nand_right $bottom2
+    wire metal1 0.29 4.0 $tail_vss 4.0 $buffer_bottom
+
+    # GT up to the gain pair. It leaves metal4 below the lower end of the LB line, because
+    # beside that line it added 0.25 fF to LB and nothing to LA.
+    set y 17.6
+    foreach column {1 3} { via1 [sd_x mgt $column] $y }
+    wire metal2 0.26 [sd_x mgt 1] $y [sd_x mgt 3] $y
+    via2 $gt_x $y
+    via3 $gt_x $y
+    set turn_y 37.5
+    wire metal4 0.3 $gt_x $y $gt_x $turn_y
+    via3_landed $gt_x $turn_y
+    wire metal3 0.3 $gt_x $turn_y $gt_x $tail_y
+
+    # NB from the drain of MGBP to the gates of MGT and up the right side to MGBN
+    set gy [gate_bar mgt bottom]
+    set gx [lindex [gates mgt bottom] end 0]
+    set x [sd_x mgbp 0]
+    set y 13.5
+    via1 $gx $gy
+    via1 $x $y
+    path metal2 0.26 $gx $gy $x $gy $x $y $nb_x $y
+    via2 $nb_x $y
+    wire metal3 0.3 $nb_x $y $nb_x $gate_bottom
+
+    # SRN from the right edge down to the gate contact of MGBP, its source to VDD
+    set gy [lindex [gates mgbp bottom] 0 1]
+    set x 14.5
+    via12 $x $gy
+    wire metal3 0.3 $x $gy $x $latch(srn_y)
+    bar metal3 0.3 $x $latch(srn_y) $latch(right) $latch(srn_y)
     lassign [strap_tap mgbp top] x1 bias_vdd
     via123 $vdd_x $bias_vdd
-    set dy [sd_y mgbp 0]
-    for {set column 0} {$column < 9} {incr column} {
-        set x [sd_x mgbp $column]
-        if {$column % 2 == 0} {
-            wire metal1 0.23 $x $dy $x $bias_vdd
-        } else {
-            via1 $x $dy
-        }
-    }
-    set x [sd_x mgbp 7]
-    wire metal2 0.26 [sd_x mgbp 1] $dy $x $dy
-    via2 $x $dy
-    path metal3 0.3 $x $dy $nb_x $dy $nb_x $gate_bottom
+    set x [sd_x mgbp 1]
+    wire metal1 0.23 $x [sd_y mgbp 1] $x $bias_vdd
 
     # VMID lane, metal2 inside the latch and metal3 at the upper edge
     set vmid_x $latch(vmid_x)
@@ -438,7 +477,7 @@ proc draw_latch {} {
     pin SH metal2 $latch(sh_x) $high
     pin AZ metal2 $latch(az_x) $high
     pin VMID metal3 $vmid_x $high
-    pin SRN metal3 [expr {$latch(right) - 0.1}] $gy
+    pin SRN metal3 [expr {$latch(right) - 0.1}] $latch(srn_y)
     pin STB metal2 $latch(stb_x) $low
     pin DOUT metal2 $latch(dout_x) $low
     pin VDD metal4 $vdd_x $low
