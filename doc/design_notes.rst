@@ -447,3 +447,18 @@ in precharge and from the release edge on) and release in the same order after C
 trip bench then gave one value for every history and every column at tt (152.5 kOhm and
 15.25 kOhm), ss_cold (163.9 kOhm and 16.39 kOhm) and ff_hot (122.9 kOhm and 13.21 kOhm)
 (``signoff sim``, schematic).
+
+Read level after heavy reads
+----------------------------
+
+VRL is held only by the buffer's main loop, whose bandwidth is set by the sink MS into the 40 pF
+rail capacitor (6 to 8 MHz). In the slice runs at tt VRL rose to 107.8 mV during a read of eight
+2 kOhm cells, fell to 95.0 mV after it and came back over about 100 ns, so VRL at the next strobe
+differed by 3 to 6 % with the previous read. The normal reference follows VRL over about 30 ns,
+so in the verify range this moved the trip by 3 to 4 % at ss_cold and ff_hot, inside one step of
+the trip search. A sizing study of the buffer on its own (wider MPT and MPS, MS of W 120, CC of
+12 by 12 um, CR of two units) brought the spread of VRL at the strobe under 0.2 mV at tt, ss_cold
+and ff_hot with phase margins of at least 54.8 degrees, but adds about 0.44 mA at tt and about
+29 pJ to a read (51 to about 80 pJ against the 90 pJ limit), so it was not taken. A
+flipped-voltage-follower output stage would give a fast local loop at no standing current and is
+the better repair.
