@@ -4,7 +4,8 @@ bias and read-level buffer start-up
 
 * eight columns lumped: normal references with their mirror diodes, verify references (full width,
 * 20.1 kOhm) into VDD in place of their own diodes,
-* idle bitline clamps, sense nodes on VMID and fuse-gate lines on VRL
+* idle bitline clamps, sense, hold and latch input nodes held on VMID between reads, and fuse-gate
+* lines on VRL
 .subckt columns vcln vmid vrl sr bn vdd vss
 xdiode sr sr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0073 nrs=0.0073
 xclampn sr vcln bn vss sky130_fd_pr__nfet_01v8 L=1 W=33.6 nf=8 ad=4.87 as=6.09 pd=35.92 ps=44.9 nrd=0.0086 nrs=0.0086
@@ -16,7 +17,7 @@ xresv fv vrl vss sky130_fd_pr__res_high_po W=11.28 L=85.2
 xclamp bl vcln bl vss sky130_fd_pr__nfet_01v8 L=1 W=33.6 nf=8 ad=4.87 as=6.09 pd=35.92 ps=44.9 nrd=0.0086 nrs=0.0086
 cbl bl vss 1.6p
 rbl bl vss 100meg
-csense vmid vss 400f
+csense vmid vss 1.2p
 clines vrl vss 320f
 .ends
 

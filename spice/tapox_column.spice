@@ -24,7 +24,7 @@ xcell15 FG15 WS15 BL FN15 VSS tapox_bitcell
 
 * bitline side
 xprog BL PD INHB VDD VSS tapox_prog
-xprecharge X SN SH VMID PRE AZ VDD VSS tapox_precharge
+xprecharge X SN SH VMID PRE CLE AZ VDD VSS tapox_precharge
 xclamp BL X SN VCLN CLE VDD VSS tapox_clamp
 
 * reference and sense

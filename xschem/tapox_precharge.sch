@@ -9,6 +9,7 @@ C {iopin.sym} -400 -340 0 0 {name=p2 lab=SN}
 C {iopin.sym} -400 -310 0 0 {name=p3 lab=SH}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VMID}
 C {iopin.sym} -400 -250 0 0 {name=p5 lab=PRE}
+C {iopin.sym} -400 -235 0 0 {name=p9 lab=CLE}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=AZ}
 C {iopin.sym} -400 -190 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=VSS}
@@ -44,26 +45,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CH model=cap_mim_m3_1 W=3 L=3
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {hold, about 18 fF} 1340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 230 0 0 {name=l24 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 20 200 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 170 0 0 {name=l27 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 280 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 200 0 0 {name=l29 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MD1P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 230 0 0 {name=l32 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 500 200 0 0 {name=l33 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 500 200 0 0 {name=l33 sig_type=std_logic lab=CLE}
 C {lab_pin.sym} 540 200 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {auto-zero held about 1.2 ns past E1, while SN is still held at VMID} 560 150 0 0 0.2 0.2 {}
+T {reset and auto-zero follow CLE: held whenever CLE is low, so SN and the gain stage wait balanced between reads} 560 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MD1N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l35 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 800 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 200 0 0 {name=l37 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 760 200 0 0 {name=l37 sig_type=std_logic lab=CLE}
 C {lab_pin.sym} 800 200 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MD2P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l39 sig_type=std_logic lab=VDD}
