@@ -49,7 +49,7 @@ devices side by side in an inverter row share one side of their rings.
      - two replica clamps on the clamp row, two replica cascodes, the 15-finger dummy load, and the
        references RN (W 0.69, 12 segments) and RV (W 1.41, 3 segments) above them
    * - tapox_precharge
-     - 15.9 by 16.45
+     - 15.9 by 16.03
      - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
        3 um hold capacitor CH on the left, and the delay chain in two inverter rows below
    * - tapox_latch
@@ -117,12 +117,17 @@ aligned on a VDD rail at the top of the row and the NMOS rings on a VSS rail at 
 neighbours share one side of their rings, unequal ones abut. ``link`` joins an output to the next
 gate between the gate contacts, in either direction along the row.
 
-The upper row holds MI, MD1 and MD2 from left to right, PRE to AZB. AZB returns on metal2 between
+The upper row holds MD1 and MD2 from left to right, CLE to AZB. AZB returns on metal2 between
 the rows to MD3 at the left end of the lower row, which runs MD3, MD4 and MD5 to the right: MD3
 gives AZ, MD4 gives RSTB for the PMOS switches and MD5 gives RST for the NMOS switches, so the
 auto-zero ends before the sense-node reset. AZ drops from MD3 and jogs right below the lower row
 to its pin at x 3.325. RSTB leaves MD4 above MD5's drain, under the VDD via at x 8.7, and rises
 at x 9.5 to the PMOS switches. RST rises at x 10.0 to the NMOS switches.
+
+CLE enters at the top edge at x 1.5, runs down to y 74.4, under the left end of the hold
+capacitor, and moves over to x 2.23 to reach MD1's gate. PRE rises at x 1.5 from the lower edge
+to y 73.6 and crosses CLE on metal1 to the follower gate, so the two controls stay at the left
+edge, away from SN and SH.
 
 Floorplan
 ---------
@@ -156,7 +161,7 @@ ends exactly at the column's edges so that it joins its neighbour.
      - (21.2, 83.0)
    * - tapox_precharge
      - 1.2 to 17.1
-     - 61.65 to 78.1
+     - 62.07 to 78.1
      - (0, 0), drawn in column coordinates
    * - tapox_latch
      - 1.7 to 17.1
@@ -227,6 +232,10 @@ Vertical lines:
      - metal2, 0.26 wide
      - 0.4, 0.9
      - 0 to 87.9, 0 to 105.4
+   * - CLE
+     - metal2, 0.26 wide
+     - 1.5
+     - 78.1 to 84.0, from the CLE line to the precharge
    * - BL
      - metal2, 0.26 wide
      - 4.2
@@ -265,7 +274,9 @@ signoff/column.toml. They follow these rules:
 * x 0 to 1.2 stays free for the PD and INHB lanes.
 
 The precharge ends X and SN in metal2 exactly at y 78.1, so they join the clamp's lines without a
-piece in the frame. Its other pins are at its lower edge (y 61.65), where the latch continues them:
+piece in the frame. CLE also ends in metal2 at y 78.1, at x 1.5, and the frame continues it up
+the left of the clamp to the CLE line at y 84.0. The other pins are at the lower edge (y 62.07),
+where the latch continues them:
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +288,7 @@ piece in the frame. Its other pins are at its lower edge (y 61.65), where the la
    * - PRE
      - metal2
      - 1.5
-     - lane from the channel, to the follower gate and the delay chain
+     - lane from the channel, to the follower gate
    * - AZ
      - metal2
      - 3.325
@@ -309,7 +320,7 @@ metal4 above the capacitor's bottom-plate contact. The capacitor's bottom plate 
 SH from the delay chain below it.
 
 The latch continues SN, SH and AZ at its upper edge (y 61.15) at the same x, and the frame
-draws the 0.5 um pieces between the two blocks. The frame also carries PRE from the channel to the
+draws the 0.92 um pieces between the two blocks. The frame also carries PRE from the channel to the
 precharge on metal2 at x 1.5, past the latch, which keeps that x free in metal2. VMID runs inside
 the latch on metal2 at x 16.8 and changes to metal3 at y 60.9, so that SRN can cross it on metal3
 and the capacitor CCA can reach x 16.48 on metal3. The latch's pins, in column coordinates:
@@ -324,7 +335,7 @@ and the capacitor CCA can reach x 16.48 on metal3. The latch's pins, in column c
    * - SN, SH, AZ
      - metal2
      - x 13.8, 11.25, 3.325 at y 61.15
-     - metal2 up to the precharge at y 61.65
+     - metal2 up to the precharge at y 62.07
    * - VMID
      - metal3 at the top, metal2 at the bottom
      - x 16.8 at y 61.15 and at y 7.5
@@ -453,7 +464,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
    * - tapox_precharge
      - clean
      - match
-     - 261.6
+     - 254.9
    * - tapox_latch
      - clean
      - match

@@ -77,6 +77,11 @@ proc draw_column {} {
     via2 $cle_x [expr {$cy + $clamp(cle_y)}]
     bar metal2 0.26 $cle_x $preamp_top $cle_x [expr {$cy + $clamp(cle_y)}]
 
+    # CLE down the left of the clamp to the precharge's delay chain
+    set cle_x $precharge(cle_x)
+    via2 $cle_x [expr {$cy + $clamp(cle_y)}]
+    bar metal2 0.26 $cle_x $precharge(edge) $cle_x [expr {$cy + $clamp(cle_y)}]
+
     # VRL over the top of the references
     set vrl_y [expr {$cy + 52.2}]
     set vrl_x [expr {$column(refbranch_x) + $refbranch(vrl_x)}]

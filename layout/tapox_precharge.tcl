@@ -5,6 +5,7 @@ set precharge(edge) 78.1
 set precharge(x_x) 8.4
 set precharge(sn_x) 13.8
 set precharge(pre_x) 1.5
+set precharge(cle_x) 1.5
 set precharge(vmid_x) 16.8
 set precharge(vdd_x) 8.7
 set precharge(vss_x) 10.5
@@ -15,10 +16,9 @@ proc draw_precharge {} {
     set vdd_x $precharge(vdd_x)
     set vss_x $precharge(vss_x)
 
-    # delay chains: PRE to AZB in the upper row, AZB to AZ, RSTB and RST along the lower one
+    # delay chains: CLE to AZB in the upper row, AZB to AZ, RSTB and RST along the lower one
     set top1 72.5
     lassign [inverter_row {
-        {mi pfet_01v8 0.84 0.15 nfet_01v8 0.42 0.15}
         {md1 pfet_01v8 0.42 1 nfet_01v8 0.42 1}
         {md2 pfet_01v8 0.42 1 nfet_01v8 0.42 1}
     } $precharge(left) $top1] bottom1 mid1
@@ -30,18 +30,17 @@ proc draw_precharge {} {
     } $precharge(left) $top2] bottom2 mid2
     set bottom [expr {$bottom2 - 0.5}]
     set precharge(bottom) $bottom
-    link mi md1 $mid1
     link md1 md2 $mid1
     link md3 md4 $mid2
     link md4 md5 $mid2
 
     # chain supplies to the straps
     foreach y [list $top1 $top2] {
-        wire metal1 0.29 8.0 $y $vdd_x $y
+        wire metal1 0.29 6.0 $y $vdd_x $y
         via123 $vdd_x $y
     }
     foreach y [list $bottom1 $bottom2] {
-        wire metal1 0.29 8.0 $y $vss_x $y
+        wire metal1 0.29 6.0 $y $vss_x $y
         via123 $vss_x $y
     }
 
@@ -62,15 +61,21 @@ proc draw_precharge {} {
     set rst_y $inv(md5,n)
     wire metal2 0.26 $inv(md5,out) $rst_y $rst_x $rst_y
 
-    # PRE from the left lane to the chain and to the follower gate
+    # CLE from the clamp row, under the capacitor's bottom plate to MD1
+    set cle_x $precharge(cle_x)
+    set cle_y 74.4
+    set xv [expr {$inv(md1,x) - 0.45}]
+    bar metal2 0.26 $cle_x $precharge(edge) $cle_x $cle_y
+    path metal2 0.26 $cle_x $cle_y $xv $cle_y $xv $mid1
+    via1 $xv $mid1
+    rect metal1 [expr {$xv - 0.16}] [expr {$mid1 - 0.16}] [expr {$xv + 0.16}] [expr {$mid1 + 0.16}]
+    wire metal1 0.23 $xv $mid1 $inv(md1,x) $mid1
+
+    # PRE up the left lane, then on metal1 across CLE to the follower gate
     set pre_x $precharge(pre_x)
     set pre_y 73.6
     bar metal2 0.26 $pre_x $bottom $pre_x $pre_y
-    set xv [expr {$inv(mi,x) - 0.45}]
-    wire metal2 0.26 $pre_x $mid1 $xv $mid1
-    via1 $xv $mid1
-    rect metal1 [expr {$xv - 0.16}] [expr {$mid1 - 0.16}] [expr {$xv + 0.16}] [expr {$mid1 + 0.16}]
-    wire metal1 0.23 $xv $mid1 $inv(mi,x) $mid1
+    via1 $pre_x $pre_y
 
     # AZ down to the latch, jogged below the lower row to the latch's x
     set az_x 3.325
@@ -88,9 +93,7 @@ proc draw_precharge {} {
     wire metal3 0.5 [sd_x md 0] 75.4 $vdd_x 75.4
     via3_landed $vdd_x 75.4
     lassign [lindex [gates md bottom] 0] gx gy
-    wire metal2 0.26 $pre_x $pre_y 7.6 $pre_y
-    via1 7.6 $pre_y
-    path metal1 0.23 7.6 $pre_y 7.6 $gy $gx $gy
+    path metal1 0.23 $pre_x $pre_y 7.6 $pre_y 7.6 $gy $gx $gy
     lassign [strap_tap md right] sx y1 sx y2
     path metal1 0.29 $sx $y1 $sx 73.6 $vss_x 73.6
     via12 $vss_x 73.6
@@ -173,6 +176,7 @@ proc draw_precharge {} {
     pin SH metal2 $sh_x $low
     pin VMID metal3 $vmid_x $low
     pin PRE metal2 $pre_x $low
+    pin CLE metal2 $cle_x [expr {$precharge(edge) - 0.2}]
     pin AZ metal2 $az_x $low
     pin VDD metal4 $vdd_x $low
     pin VSS metal4 $vss_x $low
