@@ -9,12 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlist seq cosim decks layout
 
-netlist: $(NETLISTS) build/spice/tapox_column_lvs.spice
-
-# the column for LVS, without the wire loads that the schematic benches carry
-build/spice/tapox_column_lvs.spice: spice/tapox_column.spice
-	@mkdir -p build/spice
-	grep -v '^cw' $< > $@
+netlist: $(NETLISTS)
 
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
@@ -88,7 +83,7 @@ MISMATCH_GROUPS := tapox_clamp tapox_refbranch tapox_precharge tapox_preamp tapo
 mismatch-table: all
 	@for group in $(MISMATCH_GROUPS); do \
 		out=build/signoff/mismatch-$$(echo $$group | tr ' ' '-'); \
-		TAPOX_MISMATCH_BLOCKS="$$group" signoff sim signoff/tapox.toml trip --corner tt --samples 2 --out $$out > $$out.log 2>&1 || exit 1; \
+		TAPOX_MISMATCH_BLOCKS="$$group" signoff sim signoff/tapox.toml trip --schematic --corner tt --samples 2 --out $$out > $$out.log 2>&1 || exit 1; \
 		echo "$$group: $$(grep -E '^trip tt mismatch' $$out.log)"; \
 	done
 

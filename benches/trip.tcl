@@ -280,9 +280,20 @@ proc set_cells {read} {
     return $values
 }
 
-set handle [open [file join $root spice tapox_column.spice]]
-set column [merge_rows [read $handle] trip_column [dict values $rows]]
+# the column as signoff gives it: the schematic, or the extracted layout, which is flat
+set handle [open $env(SIGNOFF_NETLIST)]
+set cells [read $handle]
 close $handle
+set netlist_lines [split $cells \n]
+set start [lsearch -regexp -nocase $netlist_lines {^\.subckt\s+tapox_column\s}]
+set stop [lsearch -start [expr {max($start, 0)}] -regexp -nocase $netlist_lines {^\.ends}]
+if {$start < 0 || $stop < 0} { error "the cells netlist holds no tapox_column: list it in the trip bench's cells" }
+set text [join [lrange $netlist_lines $start $stop] \n]
+set flat [expr {![regexp -nocase {\nxcell\d+\s} $text]}]
+if {$flat && [info exists env(TAPOX_MISMATCH_BLOCKS)]} {
+    error "TAPOX_MISMATCH_BLOCKS needs the schematic column, whose blocks are subcircuits: run with --schematic"
+}
+set column [expr {$flat ? [merge_flat_rows $text trip_column [dict values $rows]] : [merge_rows $text trip_column [dict values $rows]]}]
 set handle [open [file join $work trip_column.spice] w]
 puts $handle [dict get $column text]
 close $handle

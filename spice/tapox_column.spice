@@ -31,13 +31,4 @@ xclamp BL X SN VCLN CLE VDD VSS tapox_clamp
 xref SRN SRV VCLN VRL VDD VSS tapox_refbranch
 xpreamp SN SRN SRV VMID RANGE CLE SETTLE VDD VSS tapox_preamp
 xlatch SN SH SRN STB AZ VMID DOUT VDD VSS tapox_latch
-
-* wire loads from the extraction of the drawn column, while the benches simulate the schematic;
-* the layout is compared with this netlist less these lines
-cwbl BL VSS 39.4f
-cwsn SN VSS 20.1f
-cwsh SH VSS 9.8f
-cwsrn SRN VDD 46.0f
-cwsrv SRV VDD 57.1f
-cwx X VSS 5.5f
 .ends tapox_column
