@@ -53,11 +53,12 @@ devices side by side in an inverter row share one side of their rings.
      - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
        3 um hold capacitor CH on the left, and the delay chain in two inverter rows below
    * - tapox_latch
-     - 15.4 by 53.65
+     - 15.4 by 54.09
      - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them, the
-       gain row (MGT, MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the
-       gain row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, two logic rows (the
-       four inverters, then the two NAND gates and the output buffer) and the bias PMOS MGBP
+       gain row (MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the gain
+       row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, the inverter row with the
+       output buffer on its left, and at the bottom the tail MGT on the left, the two NAND gates
+       and the bias PMOS MGBP on the right
    * - tapox_preamp
      - 30.9 by 54.0
      - from the bottom: the verify mirror in three rows with the verify catch MCV beside the short
@@ -89,8 +90,10 @@ metal4 at x 7.45 and 11.75, where no switching line runs, to the auto-zero switc
 gates. MA is placed on the left because its gate is LB, and MB on the right, with the tail MT
 between them. The NAND gates of the set-reset
 latch are drawn by ``nand`` from ``layout/lib.tcl``, which places two inverter-style columns with
-a shared ring side. MGBP (nf 8, w 2.5) sits at the bottom with its gates joined along its lower
-edge, where SRN enters from the preamp.
+a shared ring side. MGBP is one finger of W 7, L 7, oriented as the units of the normal mirror,
+at the bottom right, where SRN enters from the preamp. The tail MGT (three fingers of W 10, L 1)
+sits at the bottom left, and GT runs up to the pair on metal4 and metal3. That line stops short of
+the LB line so that it adds no capacitance to one input alone.
 
 The verify mirror MDV and MOV is drawn as rows of W 2, L 2 fingers whose gates are all SRV: two
 rows of 10 fingers and one of 6. The end fingers of each row are dummies tied to SRV, and the
@@ -165,7 +168,7 @@ ends exactly at the column's edges so that it joins its neighbour.
      - (0, 0), drawn in column coordinates
    * - tapox_latch
      - 1.7 to 17.1
-     - 7.5 to 61.15
+     - 7.06 to 61.15
      - (0, 0), drawn in column coordinates
    * - tapox_preamp
      - 17.1 to 48.0
@@ -338,15 +341,15 @@ and the capacitor CCA can reach x 16.48 on metal3. The latch's pins, in column c
      - metal2 up to the precharge at y 62.07
    * - VMID
      - metal3 at the top, metal2 at the bottom
-     - x 16.8 at y 61.15 and at y 7.5
+     - x 16.8 at y 61.15 and at y 7.06
      - metal3 up to the precharge, via2 to the channel at y 6.4
    * - STB
      - metal2
-     - x 1.95 at y 7.5
+     - x 1.95 at y 7.06
      - via2 to the channel at y 3.2
    * - DOUT
      - metal2
-     - x 14.3 at y 7.5
+     - x 2.45 at y 7.06
      - metal2 down to the column's lower edge, labelled there
    * - SRN
      - metal3, 0.3 wide
@@ -422,7 +425,7 @@ schematic holds the leaf instances and no wire loads:
      - x 0.4, 0.9 at the lower edge
    * - DOUT
      - metal2
-     - x 14.3 at the lower edge
+     - x 2.45 at the lower edge
    * - VDD, VSS
      - metal3
      - channel rails at y 2.0 and 0.6 and clamp-row rails at y 79.4 and 78.6, joined by the straps
@@ -468,7 +471,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
    * - tapox_latch
      - clean
      - match
-     - 826.2
+     - 833.0
    * - tapox_preamp
      - clean
      - match
@@ -481,7 +484,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
 The program block exceeds its area row (70 um2) since it was redrawn with the thick-oxide
 pull-down, and that row is left as it was.
 
-Magic extracts 813.1 fF of wiring capacitance in the whole column (``tapox_column.wiring_fF``) in
+Magic extracts 826.3 fF of wiring capacitance in the whole column (``tapox_column.wiring_fF``) in
 about 5 s. The sense nets carry, in all:
 
 .. list-table::
@@ -491,30 +494,31 @@ about 5 s. The sense nets carry, in all:
      - extracted (fF)
      - largest parts (fF)
    * - BL
-     - 39.4
+     - 39.5
      - VSS 22.8, PD 1.6
    * - X
      - 5.5
      - VSS 2.5, VDD 0.9, SN 0.7
    * - SN
-     - 20.1
+     - 20.0
      - VSS 7.5, VMID 4.2, VDD 2.0, SH 0.96
    * - SH
      - 9.8
      - VSS 6.0, VDD 1.5, SN 0.96
    * - SRN
-     - 46.0
-     - VDD 28.0, VSS 7.6, XN 2.3, NB 2.3
+     - 45.2
+     - VDD 26.9, VSS 7.8, VMID 2.8, XN 2.3
    * - SRV
      - 57.1
      - VDD 43.5, VSS 6.6, XV 3.6
    * - GA, GB
-     - 4.7, 4.4
+     - 4.6, 4.2
      - LA 1.8, LB 1.6
    * - LA, LB
      - 7.4, 7.2
      - VSS 3.9 and 2.1, VDD 0.4 and 2.2
 
-The column's schematic no longer carries the estimated wire loads (12 fF on BL and 3 fF each on SN,
-SRN and SRV), and the extracted netlist is the one to simulate. Magic's own DRC runs on every cell
+The column's schematic carries no wire loads. signoff/tapox.toml gives the column its layout, so
+every bench that holds the column simulates this extracted netlist; the trip bench merges its
+fourteen idle rows as it does for the schematic. Magic's own DRC runs on every cell
 and on the column during ``make layout``, which fails on any error.
