@@ -110,29 +110,44 @@ proc edges {kind {row ""}} {
     return $found
 }
 
-# For the mismatch contribution of one block at a time, TAPOX_MISMATCH_BLOCKS names the cells that
-# keep their mismatch; every other cell's subcircuit turns the kit's mismatch switch off locally.
+# A schematic column brings its blocks' subcircuits a second time, and ngspice then misreads the
+# instances of the merged column, so every repeated definition is dropped. For the mismatch
+# contribution of one block at a time, TAPOX_MISMATCH_BLOCKS names the cells that keep their
+# mismatch; every other cell's subcircuit turns the kit's mismatch switch off locally.
 proc cells_netlist {} {
     global env
-    if {![info exists env(TAPOX_MISMATCH_BLOCKS)]} { return $env(SIGNOFF_NETLIST) }
     set handle [open $env(SIGNOFF_NETLIST)]
     set text [read $handle]
     close $handle
+    set blocks [expr {[info exists env(TAPOX_MISMATCH_BLOCKS)] ? $env(TAPOX_MISMATCH_BLOCKS) : ""}]
+    set seen {}
     set kept 0
     set pending 0
+    set repeated 0
     set lines {}
     foreach line [split $text \n] {
+        if {$repeated} {
+            if {[regexp -nocase {^\.ends} $line]} { set repeated 0 }
+            continue
+        }
         if {$pending && [string index $line 0] ne "+"} {
             lappend lines ".param MC_MM_SWITCH=0"
             set pending 0
         }
-        lappend lines $line
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
-            if {$cell in $env(TAPOX_MISMATCH_BLOCKS)} { incr kept } else { set pending 1 }
+            if {[string tolower $cell] in $seen} {
+                set repeated 1
+                continue
+            }
+            lappend seen [string tolower $cell]
+            if {[llength $blocks]} {
+                if {$cell in $blocks} { incr kept } else { set pending 1 }
+            }
         }
+        lappend lines $line
     }
-    if {$kept != [llength $env(TAPOX_MISMATCH_BLOCKS)]} { error "TAPOX_MISMATCH_BLOCKS names a cell that the netlist lacks: $env(TAPOX_MISMATCH_BLOCKS)" }
-    set path [file join $::work cells_mismatch.spice]
+    if {$kept != [llength $blocks]} { error "TAPOX_MISMATCH_BLOCKS names a cell that the netlist lacks: $blocks" }
+    set path [file join $::work cells_used.spice]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -280,20 +295,37 @@ proc set_cells {read} {
     return $values
 }
 
-# the column as signoff gives it: the schematic, or the extracted layout, which is flat
-set handle [open $env(SIGNOFF_NETLIST)]
-set cells [read $handle]
+# The search runs the schematic column, whose leaf blocks keep the CPU time of a seed near 2 min
+# (the flat extracted column took 2.3 times as long). When signoff gives the extracted column,
+# its wiring capacitors are laid onto the schematic's nets.
+set handle [open [file join $root spice tapox_column.spice]]
+set column [merge_rows [read $handle] trip_column [dict values $rows]]
 close $handle
-set netlist_lines [split $cells \n]
+
+set handle [open $env(SIGNOFF_NETLIST)]
+set netlist_lines [split [read $handle] \n]
+close $handle
 set start [lsearch -regexp -nocase $netlist_lines {^\.subckt\s+tapox_column\s}]
 set stop [lsearch -start [expr {max($start, 0)}] -regexp -nocase $netlist_lines {^\.ends}]
 if {$start < 0 || $stop < 0} { error "the cells netlist holds no tapox_column: list it in the trip bench's cells" }
-set text [join [lrange $netlist_lines $start $stop] \n]
-set flat [expr {![regexp -nocase {\nxcell\d+\s} $text]}]
-if {$flat && [info exists env(TAPOX_MISMATCH_BLOCKS)]} {
-    error "TAPOX_MISMATCH_BLOCKS needs the schematic column, whose blocks are subcircuits: run with --schematic"
+set extracted [join [lrange $netlist_lines $start $stop] \n]
+set wiring_note "schematic column, no wiring"
+if {![regexp -nocase {\nxcell\d+\s} $extracted]} {
+    set nets [dict get $column ports]
+    foreach line [split [dict get $column text] \n] {
+        if {[regexp -nocase {^[xc]\S*\s} $line]} {
+            foreach token [lrange $line 1 end-1] { if {![string match *=* $token]} { lappend nets $token } }
+        }
+    }
+    set idle {}
+    for {set row 0} {$row < [dict get $column count] + [llength [dict values $rows]]} {incr row} {
+        if {$row ni [dict values $rows]} { lappend idle $row }
+    }
+    lassign [wiring_capacitors $extracted [lsort -unique $nets] $idle [dict get $column spare]] wires dropped
+    dict set column text [string map [list "\n.ends trip_column" "\n[join $wires \n]\n.ends trip_column"] [dict get $column text]]
+    set wiring_note [format "extracted wiring: %d capacitors on the schematic's nets, %.1f fF inside blocks left out" \
+        [llength $wires] [expr {$dropped * 1e15}]]
 }
-set column [expr {$flat ? [merge_flat_rows $text trip_column [dict values $rows]] : [merge_rows $text trip_column [dict values $rows]]}]
 set handle [open [file join $work trip_column.spice] w]
 puts $handle [dict get $column text]
 close $handle
@@ -301,6 +333,7 @@ close $handle
 set deck [file join $work trip.sp]
 write_deck $deck
 set log [open [file join $work trip.log] w]
+puts $log $wiring_note
 set stop_time [expr {[e0 [llength $plan]] + 1e-9}]
 set started 0
 set applied [dict create]

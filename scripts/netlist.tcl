@@ -52,82 +52,39 @@ proc merge_rows {text name keep} {
     return [dict create text [join $merged \n] ports $ports spare $spare count [llength $idle]]
 }
 
-# The same merge for a flat extracted column, whose cells are bare devices on the FG, WS and FN
-# nets of their rows. Every idle row's nets become the spare row's, each group of devices that then
-# sit on the spare row's nets with equal terminals (drain and source in either order) and size
-# becomes one device with m set to the group's size, and a capacitor left with both ends on one
-# net is dropped.
-proc merge_flat_rows {text name keep} {
-    regsub -all {\n\+} $text " " text
-    set lines [split $text \n]
-
-    set header [lsearch -inline -regexp -nocase $lines {^\.subckt\s}]
-    if {$header eq ""} { error "no .subckt line in the extracted column" }
-    set idle {}
-    foreach port [lrange $header 2 end] {
-        if {[regexp {^FG(\d+)$} $port -> row] && $row ni $keep} { lappend idle $row }
-    }
-    if {[llength $idle] == 0} { error "no rows outside '$keep' to merge" }
-    set spare [tcl::mathfunc::min {*}$idle]
-    set rename {}
-    foreach row $idle {
-        foreach kind {FG WS FN} { dict set rename $kind$row $kind$spare }
-    }
-    set spare_nets [list FG$spare WS$spare FN$spare]
-
-    set ports {}
-    set merged {}
-    set groups [dict create]
-    set order {}
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s} $line]} {
-            foreach port [lrange $line 2 end] {
-                if {[regexp {^(?:FG|WS|FN)(\d+)$} $port -> row] && $row in $idle && $row != $spare} continue
-                lappend ports $port
-            }
-            lappend merged [wrap ".subckt $name" $ports]
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            lappend merged ".ends $name"
-        } elseif {[regexp -nocase {^([xc])\S*\s} $line -> kind]} {
-            set element [lindex $line 0]
-            set count [expr {[string equal -nocase $kind x] ? 4 : 2}]
-            set nets [lmap net [lrange $line 1 $count] { expr {[dict exists $rename $net] ? [dict get $rename $net] : $net} }]
-            set rest [lrange $line [expr {$count + 1}] end]
-            if {[string equal -nocase $kind c]} {
-                if {[lindex $nets 0] ne [lindex $nets 1]} { lappend merged [join [concat $element $nets $rest]] }
-                continue
-            }
-            set on_spare 0
-            foreach net $nets { if {$net in $spare_nets} { set on_spare 1 } }
-            if {!$on_spare} {
-                lappend merged $line
-                continue
-            }
-            set size [lsearch -all -inline -regexp -nocase $rest {^(w|l|m|nf)=}]
-            lassign $nets drain gate source body
-            set key [concat [lsort [list $drain $source]] $gate $body [lindex $rest 0] [lsort $size]]
-            if {![dict exists $groups $key]} {
-                lappend order $key
-                lappend merged "@group [llength $order]"
-                dict set groups $key [list [concat $element $nets $rest] 0]
-            }
-            dict set groups $key [list [lindex [dict get $groups $key] 0] [expr {[lindex [dict get $groups $key] 1] + 1}]]
-        } else {
-            lappend merged $line
+# Wiring capacitors of a flat extracted column, laid onto the nets of its schematic. Names are
+# compared without case. An end on an idle row's FG, WS or FN net moves to the spare row's, an end
+# on a net inside a block (x1_n) goes to VSS, a capacitor with both ends inside blocks or on one
+# net is dropped, and those left between the same two nets are summed. Returns the element lines
+# and the capacitance dropped, in farads.
+proc wiring_capacitors {extracted nets idle spare} {
+    set known [lmap net $nets { string tolower $net }]
+    set sums [dict create]
+    set dropped 0.0
+    foreach line [split $extracted \n] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} continue
+        set ends {}
+        foreach net [list $first $second] {
+            set net [string tolower $net]
+            if {[regexp {^(fg|ws|fn)(\d+)$} $net -> kind row] && $row in $idle} { set net $kind$spare }
+            lappend ends [expr {$net in $known ? $net : ""}]
         }
-    }
-
-    set result {}
-    foreach line $merged {
-        if {[regexp {^@group (\d+)$} $line -> index]} {
-            lassign [dict get $groups [lindex $order $index-1]] device copies
-            if {$copies % [llength $idle] != 0} {
-                error "[lindex $device 0]: $copies devices merge onto the spare row's nets, not a multiple of [llength $idle]"
-            }
-            lappend result "[join $device] m=$copies"
-        } else {
-            lappend result $line
+        lassign $ends first second
+        if {$first eq "" && $second eq ""} {
+            set dropped [expr {$dropped + $value}]
+            continue
         }
+        if {$first eq ""} { set first vss }
+        if {$second eq ""} { set second vss }
+        if {$first eq $second} {
+            set dropped [expr {$dropped + $value}]
+            continue
+        }
+        set pair [lsort [list $first $second]]
+        dict set sums $pair [expr {([dict exists $sums $pair] ? [dict get $sums $pair] : 0.0) + $value}]
     }
-    return [dict create text [join $result \n] ports $ports spare $spare count [llength $idle]]
+    set lines {}
+    set index 0
+    dict for {pair value} $sums { lappend lines [format "cwire%d %s %s %.6g" [incr index] {*}$pair $value] }
+    return [list $lines $dropped]
 }

@@ -60,18 +60,12 @@ proc read_case {name} {
     return $text
 }
 
-test merge-flat {idle rows of a flat column fold onto the lowest, with drain and source in either order} -body {
-    set column [merge_flat_rows [read_case flat_column.spice] merged {0}]
-    list [dict get $column spare] [dict get $column count] [dict get $column ports] \
-        [lrange [split [string trim [dict get $column text]] \n] 1 end]
-} -result {1 3 {FG1 FG0 WS1 WS0 FN1 FN0 BL VSS} {{.subckt merged FG1 FG0 WS1 WS0 FN1 FN0 BL VSS} {X0 FN0 FG0 FN0 VSS fuse w=0.42 l=0.15} {X1 FN0 WS0 bl VSS cascode w=3.73 l=0.5} {X2 FN1 FG1 FN1 VSS fuse w=0.42 l=0.15 m=3} {X3 bl WS1 FN1 VSS cascode w=3.73 l=0.5 m=3} {X8 bl sel VSS VSS switch w=1 l=0.15} {C2 FG1 bl 3e-16} {C3 FN0 VSS 4e-16} {.ends merged}}}
+test wiring-onto-schematic {extracted capacitors land on the schematic's nets, the idle rows' on the spare row, and those on one pair are summed} -body {
+    wiring_capacitors [read_case flat_column.spice] {FG2 FG1 FG0 WS2 WS1 WS0 FN2 FN1 FN0 BL SN VSS} {2 3} 2
+} -result {{{cwire1 fg1 fg2 1e-16} {cwire2 bl fg2 3e-16} {cwire3 fn0 vss 4e-16} {cwire4 bl vss 5e-16} {cwire5 bl sn 9e-16}} 1.5e-15}
 
-test merge-flat-uneven {a row whose cell differs from the others fails the merge} -body {
-    merge_flat_rows [string map {"X7 bl WS3 FN3 VSS cascode w=3.73" "X7 bl WS3 FN3 VSS cascode w=3.5"} [read_case flat_column.spice]] merged {0}
-} -returnCodes error -result {X3: 2 devices merge onto the spare row's nets, not a multiple of 3}
-
-test merge-flat-nothing {keeping every row of a flat column leaves nothing to merge} -body {
-    merge_flat_rows [read_case flat_column.spice] merged {0 1 2 3}
-} -returnCodes error -result {no rows outside '0 1 2 3' to merge}
+test wiring-nothing-known {an extraction whose nets the schematic lacks gives no capacitor} -body {
+    lindex [wiring_capacitors [read_case flat_column.spice] {A B} {} 0] 0
+} -result {}
 
 cleanupTests
