@@ -462,3 +462,14 @@ and ff_hot with phase margins of at least 54.8 degrees, but adds about 0.44 mA a
 29 pJ to a read (51 to about 80 pJ against the 90 pJ limit), so it was not taken. A
 flipped-voltage-follower output stage would give a fast local loop at no standing current and is
 the better repair.
+
+Search after its own test reads
+-------------------------------
+
+To save CPU time, the mismatch samples were tried with a search in which each decision follows
+the test read before it, without a history word between them. At tt, sample 2, bit 7 read
+programmed at both ends of its final bracket read again (130.4 and 154.5 kOhm), so that search
+fails its end check: the data of the read before still tips a decision within a few percent of
+the trip once mismatch is on. The samples keep the history words of the corners' search. A
+second attempt, one column instance with m = 4 for each history at the corners, failed in
+ngspice, which passes m down to the kit's device subcircuits as a parameter that they lack.

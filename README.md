@@ -22,18 +22,21 @@ level on the sky130A kit.
 Each column senses its cell against its own replica reference on the same read-level rail VRL.
 The clamp follower holds the bitline near 0.23 V, so every cell sees about 0.13 V. Two reference
 branches repeat the cell path (clamp, cascode, res_high_po) into mirror diodes of their own: SRN
-(155 kOhm, one unit of W 7, L 7) and SRV (15.5 kOhm, ten units of W 2, L 2), both always running.
+(127 kOhm, one unit of W 7, L 7) and SRV (15.5 kOhm, ten units of W 2, L 2), both always running.
 RANGE and CLE pick which mirror output reaches the sense node SN, and only while CLE is high; an
 output that is not connected is caught in saturation near VDD by an lvt PMOS gated by VMID, so no
 output ever runs in triode and the diodes stay static. The word line rises with precharge, the
 clamp drain is precharged by an NMOS follower, and every bitline is held at VSS between reads.
 
 SN integrates the difference between the mirror current and the cell current from the end of its
-reset to the strobe. An lvt gain stage (gain about 7) amplifies SN against SH, its sampled start
-level, into the StrongARM latch through two 25 fF coupling capacitors. The StrongARM inputs are
-held at VMID until auto-zero ends, which is just before the SN reset ends, so the gain stage's
-offset is stored and the StrongARM sees only the change of SN during sensing, ten times larger
-than the StrongARM's own offset at 10 % from the trip.
+reset to the strobe. An lvt gain stage (gain about 6) amplifies SN against SH, its sampled start
+level, into the StrongARM latch through two 25 fF coupling capacitors. Its tail is mirrored 15
+times from one unit of the SRN diode, so its resistive loads drop about 0.5 V at every corner and
+track the reference resistor. Whenever CLE is low (between reads and during precharge) SN is held
+at VMID, SH follows it and the StrongARM inputs are held at VMID. After CLE rises, auto-zero ends
+first and the SN reset two slow inverter stages later, so the gain stage's offset is stored and
+the StrongARM sees only the change of SN during sensing, and no read leaves anything behind for
+the next one.
 
 A read takes nine clocks of 4 ns: precharge for three with the word line up, sense for three,
 strobe on the sixth edge, then two clocks of bitline reset.
