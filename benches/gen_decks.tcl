@@ -213,8 +213,9 @@ set expression [lindex $sr_terms 0]
 foreach term [lrange $sr_terms 1 end] { set expression "min($expression,$term)" }
 lappend measures ".meas tran sr_min_v param='$expression'"
 
-# the readback decides on tens of millivolts; a 0.5 ns step moved the sense signal by about 1 mV against 0.02 ns
-write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop 0.5e-9 $after_run]
+# The readback decides on tens of millivolts. A step cap of 1 ns gave the figures of 0.5 ns within
+# 0.1 % at tt on the extracted column.
+write_file readback.sp [deck "tapox readback of the 16-word pattern in both ranges" $ops $measures [lsort -unique $extra_save] $stop 1e-9 $after_run]
 
 # access: normal range, each read after the opposite data
 set ops {{read 2 normal} {read 0 normal} {read 2 normal} {read 1 normal} {read 2 normal} {read 13 normal}}
