@@ -5,9 +5,9 @@ SEQ_PORTS := CLK RST_N EN RD A RANGE PGM DIN WL PRE CLE STB RANGE_Q FGP PD INHB 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist seq cosim decks layout readback test unit signoff trip-seeds crossings mismatch-table clean
+.PHONY: all netlist seq cosim decks layout extracted readback test unit signoff trip-seeds crossings mismatch-table clean
 
-all: netlist seq cosim decks layout
+all: netlist seq cosim decks layout extracted
 
 netlist: $(NETLISTS)
 
@@ -56,6 +56,17 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tapox_column.tcl > build/layout.log 2>&1 < /dev/null || { tail -20 build/layout.log; exit 1; }
 	@grep '^drc ' build/layout.log
 	@! grep -q 'layout failed' build/layout.log
+
+# Magic's flat extraction of the column draws every finger as a device of its own. The benches
+# simulate a copy in which each group of parallel fingers is one instance with m, because
+# ngspice's time grows with the instance count. Both are remade with every layout.
+EXTRACTED := build/extracted/tapox_column_merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): layout $(NETLISTS) spice/tapox_column.spice scripts/parallel.tcl
+	signoff extract signoff/column.toml tapox_column
+	tclsh scripts/parallel.tcl build/extracted/tapox_column.spice $@
 
 readback: all
 	tclsh scripts/readback.tcl
