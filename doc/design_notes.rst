@@ -473,3 +473,17 @@ fails its end check: the data of the read before still tips a decision within a 
 the trip once mismatch is on. The samples keep the history words of the corners' search. A
 second attempt, one column instance with m = 4 for each history at the corners, failed in
 ngspice, which passes m down to the kit's device subcircuits as a parameter that they lack.
+
+CPU time with the extracted column
+----------------------------------
+
+With the column's layout key set, every deck that holds the column simulates Magic's flat
+extraction, which draws every finger of a multi-finger device as an instance of its own (179
+devices a column against 111 in the schematic). ngspice's time goes with the instance count, not
+with the 750 wiring capacitors: 200 ns of the trip deck took 27.3 s with and 27.1 s without them.
+At tt the readback took about 17 min against 11 min on the schematic, and a trip search on the
+flat extracted column 8.2 min against 3.6 min. The trip search therefore runs the schematic
+column with the extracted wiring laid onto its nets (capacitors on nets inside a block, 98 fF,
+are left out), and the readback's step cap went from 0.5 to 1 ns, which gave the same figures.
+The trip search keeps its 0.5 ns cap, because 1 ns moved the normal trip at tt by one grid step
+(152.5 to 163.9 kOhm).
