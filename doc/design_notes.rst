@@ -478,9 +478,13 @@ CPU time with the extracted column
 ----------------------------------
 
 With the column's layout key set, every deck that holds the column simulates Magic's flat
-extraction, which draws every finger of a multi-finger device as an instance of its own (179
-devices a column against 111 in the schematic). ngspice's time goes with the instance count, not
-with the 750 wiring capacitors: 200 ns of the trip deck took 27.3 s with and 27.1 s without them.
+extraction, which draws every finger of a multi-finger device as an instance of its own (198
+MOSFETs a column against 134 in the flattened schematic). ngspice's time goes with the instance
+count, not with the 750 wiring capacitors: 200 ns of the trip deck took 27.3 s with and 27.1 s
+without them. The benches therefore simulate the project's own copy of the extraction
+(scripts/parallel.tcl), in which parallel fingers are one instance with m set to their count and
+their junctions summed (142 MOSFETs, the access time the same to six digits, about 14 % less CPU
+time). Such a merged group takes one mismatch draw, so a mismatch run must use Magic's netlist.
 At tt the readback took about 17 min against 11 min on the schematic, and a trip search on the
 flat extracted column 8.2 min against 3.6 min. The trip search therefore runs the schematic
 column with the extracted wiring laid onto its nets (capacitors on nets inside a block, 98 fF,
