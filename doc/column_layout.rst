@@ -455,7 +455,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
    * - tapox_prog
      - clean
      - match
-     - 142.2
+     - 147.8
    * - tapox_clamp
      - clean
      - match

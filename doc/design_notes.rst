@@ -491,3 +491,52 @@ column with the extracted wiring laid onto its nets (capacitors on nets inside a
 are left out), and the readback's step cap went from 0.5 to 1 ns, which gave the same figures.
 The trip search keeps its 0.5 ns cap, because 1 ns moved the normal trip at tt by one grid step
 (152.5 to 163.9 kOhm).
+
+Mismatch contribution after the tail and reset changes
+------------------------------------------------------
+
+The block-by-block mismatch runs were repeated at tt after the gain stage's tail and the idle
+reset were changed (two seeds of eight columns a group, schematic, 7.5 % grid, so spreads under
+about 2 % do not show):
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch in
+     - normal, sigma of ln R
+     - verify, sigma of ln R
+   * - latch
+     - 2.4 %
+     - under 2 %
+   * - preamp
+     - 3.3 %
+     - 5.8 %
+   * - reference branch
+     - under 2 %
+     - 2.8 %
+   * - clamp
+     - under 2 %
+     - 2.4 %
+   * - precharge
+     - 2.4 %
+     - under 2 %
+   * - bit cells, word drivers, read-level buffer, bias
+     - under 2 %
+     - under 2 %
+
+With mismatch everywhere, the 20 seeds at tt give 4.1 % in the normal range and 5.5 % in the
+verify range. The latch no longer dominates. The verify mirror (ten units of W 2, L 2, 40 um2 a
+side) is the largest part of the verify spread; four times its area would halve its share, at
+four times the gate load on SRV.
+
+Inhibited bitline over VDD on the extracted column
+--------------------------------------------------
+
+The first CI run with the extracted column failed program_stress at fs_cold (1.98067 V) and
+ff_hot (1.98046 V), where the schematic had given 1.9796 V. During the 10 ns edges of the
+program pulse the selected fuse-gate line couples about 0.1 fF a row into the inhibited bitline,
+and the inhibit PMOS (W 0.84), which holds that bitline at VDD, let it rise about 1 mV over the
+column's supply, so the clamp's source and the inhibit device's drain saw more than 1.98 V. The
+inhibit device is now two fingers of W 5 (L 0.35 kept, 2 pA of leakage at ff_hot), and the
+program bench on the extracted column gives 1.97985 V at fs_cold and 1.97974 V at ff_hot
+(``signoff sim``).

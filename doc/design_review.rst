@@ -116,10 +116,13 @@ reviewed again before it was built (H1 to L2 below).
        0.45 mV per percent of resistance, while the static path (clamps, mirror, resistors) is
        worth about 3 %.
      - A gain stage with output offset storage before the StrongARM, a sense node without its
-       32 fF capacitor, a third sense clock, and mirror units of 49 um2. The contribution table
-       (design notes) puts the normal spread near 10 % and the verify spread near 8 %, so the
-       6 % and 4 % aimed at are not reached. The latch is still the largest part, because the
-       StrongARM's kickback cancels most of the stored difference on its floating inputs.
+       32 fF capacitor, a third sense clock, and mirror units of 49 um2. The gain stage then ran
+       in triode at ff_hot because its tail mirror drifted over the corners; with the tail
+       mirrored from one unit of the SRN diode and the resets held between reads, the 20 seeds
+       at tt give sigma(ln R) = 4.1 % in the normal range (132.1 to 163.9 kOhm) and 5.5 % in the
+       verify range (13.21 to 17.61 kOhm), schematic. The normal aim of 6 % is met, the verify
+       aim of 4 % is not: the verify mirror (ten units of W 2, L 2) is now the largest part
+       (5.8 % with mismatch in the preamp alone), then the reference branch and the clamp.
      - trip, 20 seeds at tt; ``make trip-seeds`` at ss_cold and ff_hot; ``make mismatch-table``
    * - D2
      - high
@@ -129,8 +132,13 @@ reviewed again before it was built (H1 to L2 below).
        VDD between reads, so the channel charge of the 25 um2 outputs moved the diodes.
      - Outputs reach SN only while CLE is high and are otherwise held in saturation near VDD by
        catch devices gated by VMID; no output is parked in triode. The diodes now move by about
-       1 mV over any read sequence, and the trip bench finds the same trip after every history
-       at tt. The latch starts every read from auto-zero.
+       1 mV over any read sequence. The SN reset, SH tracking and auto-zero are held whenever
+       CLE is low, so the gain stage waits balanced between reads; the trip bench then finds one
+       trip for every history and every column at tt, ss_cold and ff_hot. Still open: VRL differs
+       by 3 to 6 % at the strobe with the previous read (3 to 4 % of the verify trip, inside one
+       grid step), and under mismatch a search in which each decision follows a test read of the
+       same column fails its end check, so the decision still leans on the previous data near
+       the trip.
      - trip after each history
    * - D3
      - high
@@ -139,18 +147,19 @@ reviewed again before it was built (H1 to L2 below).
      - A read plan that puts a known history before every decision: a history word (2 kOhm cells
        in even columns, virgin cells in odd ones) in the same range or in the other range, and
        warm-up reads before the first probe. The final bracket is read again 5 % outside each end,
-       and the run fails when both ends read alike. With the revised sense path the four
-       histories give the same trip in every column at tt (grid of 7.5 %); at ss_cold they differ
-       by one grid step. Each column sees one of the two cell histories, not both.
+       and the run fails when both ends read alike. With the idle reset the four histories give
+       the same grid point in every column at tt, ss_cold and ff_hot (grid of 7.5 %). Each column
+       sees one of the two cell histories, not both, and the mismatch samples run the same-range
+       histories only.
      - trip; tcltests of the plan and of the bracket check
    * - D4
      - medium
      - 1.2 to 1.8 mV per percent of resistance at the comparator.
-     - Gain stage (about 7) and a smaller sense node: 10 to 19 mV at the sense node for 10 %
-       from the normal trip, eight times the first circuit's. The offset that the decision sees
-       is larger than the StrongARM's 4.7 mV over the gain, because of the kickback (D1): the
-       latch alone spreads the normal trip by 8.3 %, so the signal at 10 % from the trip is only
-       about one sigma of it. Not met.
+     - Gain stage (about 6 with its tail fixed) and a smaller sense node: about 12 mV at the
+       sense node for 10 % from the normal trip and about 27 mV in the verify range, 60 to
+       160 mV at the StrongARM. With mismatch in the latch alone the normal trip spreads by
+       2.4 % (schematic, two seeds of eight columns, within the 7.5 % grid), so the signal at
+       10 % from the trip is about four sigma of the latch's own offset, not ten.
      - trip, 20 seeds; ``make mismatch-table``
    * - D5
      - medium

@@ -26,16 +26,21 @@ proc draw_prog {} {
     set prog(pd_x) 1.5
     set prog(pd_y) $low
 
-    # inhibit pmos beside it, drain to the bitline
-    device inh sky130_fd_pr__pfet_01v8 5.2 5.0 w 0.84 l 0.35 nf 1 guard 1
-    set y [sd_y inh 0]
-    via1 [sd_x inh 0] $y
-    wire metal2 0.26 0 $y [sd_x inh 0] $y
+    # inhibit pmos beside it: two fingers, drain in the middle to the bitline, sources to the ring
+    device inh sky130_fd_pr__pfet_01v8 5.2 5.0 w 5 l 0.35 nf 2 guard 1
+    set y [sd_y inh 1]
+    via1 [sd_x inh 1] $y
+    wire metal2 0.26 0 $y [sd_x inh 1] $y
     lassign [strap_tap inh right] rx
-    wire metal1 0.23 [sd_x inh 1] $y $rx $y
-    lassign [lindex [gates inh bottom] 0] x gy
-    rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.2}] [expr {$x + 0.145}] [expr {$gy + 0.115}]
-    lassign [lindex [gates inh top] 0] x gy
+    lassign [strap_tap inh left] lx
+    wire metal1 0.23 [sd_x inh 2] $y $rx $y
+    wire metal1 0.23 $lx $y [sd_x inh 0] $y
+    foreach pad [gates inh bottom] {
+        lassign $pad x gy
+        rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.2}] [expr {$x + 0.145}] [expr {$gy + 0.115}]
+    }
+    set gy [gate_bar inh top]
+    lassign [lindex [gates inh top] 0] x
     rect metal1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$x + 0.145}] [expr {$gy + 0.6}]
     set prog(inhb_y) [expr {$gy + 0.4}]
     set prog(inhb_x) $x

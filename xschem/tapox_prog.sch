@@ -15,8 +15,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=MINH L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {holds leakage only; L = 0.35 keeps its own leakage off the bitline at 85 C} 70 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=MINH L=0.35 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 10: the fuse-gate edge couples into the inhibited bitline, which must stay under VDD; L = 0.35 keeps its own leakage off the bitline at 85 C} 70 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -250 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=BL}
 C {lab_pin.sym} -20 -220 0 0 {name=l7 lab=INHB}

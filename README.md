@@ -92,6 +92,7 @@ Runs outside CI, each recorded with its misses:
 | `make readback` | builds everything, reads the pattern back at the typical corner and prints each word beside the expected one |
 | `make test` | builds everything, runs the Tcl unit tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the column's blocks and frame with Magic into build/mag and build/gds |
+| `make extracted` | extracts the column with `signoff extract` and merges its parallel fingers into build/extracted/tapox_column_merged.spice |
 | `make trip-seeds` | the trip bench with 20 seeds at ss_cold and at ff_hot, through `signoff sim` |
 | `make crossings` | the short benches at the crossed corners of scripts/crossings.toml |
 | `make mismatch-table` | the trip bench at tt with mismatch in one group of blocks at a time, two seeds each |
@@ -123,15 +124,16 @@ Every block of one column (the bit cell, the program block, the clamp, the refer
 precharge, the preamp and the latch) is drawn in Magic Tcl from the kit's device generators and
 placed in the column frame, which is 48.0 um by 240.0 um (11,520 um2). signoff/column.toml checks
 each block and the whole column, and all pass DRC (the kit's KLayout deck and Magic's rules) and
-LVS; a planted layout fault (tests/faults/mirror_wrong_side.patch) fails the preamp's LVS. The
-column's extracted netlist (Magic, capacitance only) carries 813 fF of wiring. Simulated
-extracted in the readback, it reads the pattern at tt and sf_hot but misreads 72 bits at ff_hot
-(doc/design_notes.rst), so signoff/tapox.toml does not give the column its layout key yet, and
-the benches simulate the schematic column with the extracted wiring of BL, SN, SH, SRN, SRV and X
-as lumped loads (spice/tapox_column.spice; LVS compares the layout with the same netlist less
-those loads). On the extracted column the access bench gave 26.6 to 28.3 ns at 1.62 V at every
-corner. The trip bench merges the fourteen idle rows of the column into one instance to stay
-within CI's time. doc/column_layout.rst gives the floorplan, the pins and
+LVS; a planted layout fault (tests/faults/mirror_wrong_side.patch) fails the preamp's LVS, and a
+short deck of its own (benches/column_read.sp) reads a 2 kOhm, a virgin and a 50 kOhm cell in both
+ranges on the extracted column at three corners. The column's extracted netlist (Magic,
+capacitance only) carries 826 fF of wiring. signoff/tapox.toml gives the column its layout, so the
+readback, access and program benches simulate the extracted column. They use the project's copy
+of Magic's extraction in which the parallel fingers of each device are merged into one instance
+(`make extracted`, scripts/parallel.tcl), because ngspice's time follows the instance count. The
+trip bench runs the schematic column with the extracted wiring laid onto its nets and its
+fourteen idle rows merged into one instance, to stay within CI's time (doc/design_notes.rst).
+doc/column_layout.rst gives the floorplan, the pins and
 the extracted loads, and doc/tapox_column.png shows the layout.
 
 ## Simulation notes
@@ -141,8 +143,9 @@ The whole-macro benches (readback, access) run the sequencer RTL inside ngspice 
 kit's device models make ngspice's set-up time grow with the square of the transistor count and
 the 3,400-transistor sequencer would dominate every run. The sequencer's inhibit outputs are tied
 off in those benches. doc/design_notes.rst gives the reasons and what they leave out. The
-readback, access and trip benches cap the time step at 0.5 ns, which moved the sense signal by
-about 1 mV against 0.02 ns at tt in a slice of eight columns.
+access and trip benches cap the time step at 0.5 ns, which moved the sense signal by about 1 mV
+against 0.02 ns at tt in a slice of eight columns; 1 ns moved the normal trip by one step of the
+search. The readback, whose cells lie far from either trip, caps it at 1 ns.
 
 | bench | CPU time of one run (measured with `time` on `signoff sim`, machine partly loaded) |
 |---|---|
