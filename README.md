@@ -43,39 +43,45 @@ strobe on the sixth edge, then two clocks of bitline reset.
 
 ## Results
 
-The figures below are from the schematic (leaf netlists from xschem, junction areas on every
-device, the column's main nets loaded with the capacitance of its extracted layout), simulated with
-ngspice by `signoff run signoff/tapox.toml` in a fresh clone (the CI job, `bash .ci/run`) on
-2026-12-20 at commit 75d98ae, unless a row says otherwise. No figure comes from a model.
+The figures below come from `signoff run signoff/tapox.toml` in a fresh clone (the CI job,
+`bash .ci/run`) on 2026-12-20 at commit bd96b47. The readback, access and program benches simulate
+the extracted column (Magic's capacitance-only extraction of the drawn column, with parallel
+fingers merged), with the other blocks (bias, read-level buffer, word drivers) as schematics. The
+trip bench simulates the schematic column with the extracted wiring laid onto its nets. The
+stability, start-up and offset benches hold schematic blocks only. No figure comes from a model.
 
-| specification row (bench) | limit | figure | run |
-|---|---|---|---|
-| pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | 5 corners |
-| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 25.6 (ff_hot) to 26.5 ns (ss_cold) on the schematic; 26.6 to 28.3 ns on the extracted column (commit 8d892c4); the row names the extracted column and stays open (see Layout) | 5 corners at 1.62 V |
-| normal trip resistance (trip) | 80 to 300 kOhm | 132.1 (sf_hot) to 176.1 kOhm (ss_cold), 141.9 to 152.5 at tt, after every history; at ff_hot the run fails its own end check (a normal read right after a verify read trips near 290 kOhm, see doc/design_notes.rst), so the corner rows are not measured and CI fails | 5 corners, every history |
-| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 106.4 to 203.4 kOhm over the 160 columns, no end-check failure | tt, 20 seeds |
-| verify trip resistance (trip) | 8 to 30 kOhm | 14.19 (fs_cold) to 17.61 kOhm (ss_cold), 15.25 at tt; ff_hot as above | 5 corners, every history |
-| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 12.29 to 17.61 kOhm | tt, 20 seeds |
-| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.843 (sf_hot) to 1.996 (fs_cold); 1.723 to 1.923 over the 20 seeds | 5 corners, 20 seeds |
-| peak read current of a cell (readback) | 60 uA | 13.8 (ss_cold) to 30.7 uA (ff_hot) | 5 corners |
-| virgin oxide during reads (readback) | 1.2 V | 0.42 (sf_hot) to 0.47 V (fs_cold) | 5 corners |
-| thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.9795 V (ff_hot) and 1.9796 V (fs_cold) | 5 corners at VPP 5.25 V |
-| read energy of a word of 2 kOhm cells (readback) | 90 pJ | 51.2 pJ at tt, without the sequencer's own switching | tt |
-| read-level buffer phase margin (stability) | 45 degrees | 55.1 (fs_cold) to 60.3 degrees | 5 corners |
-| bias and buffer start-up (startup) | started | 1 at every corner | 5 corners |
-| preamp offset sigma (offset) | stretch 2 mV | 2.05 mV, missed | tt, 20 seeds |
+| specification row (bench) | limit | figure | netlist | run |
+|---|---|---|---|---|
+| pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | extracted column | 5 corners |
+| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 26.4 (ff_hot) to 28.4 ns (ss_cold), stretch missed | extracted column | 5 corners at 1.62 V |
+| normal trip resistance (trip) | 80 to 300 kOhm | 122.9 (ff_hot) to 176.1 kOhm (ss_cold), 141.9 to 152.5 at tt, after every history | schematic column, extracted wiring | 5 corners, every history |
+| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 176.1 kOhm over the 160 columns, sigma(ln R) 4.2 % | schematic column, extracted wiring | tt, 20 seeds |
+| verify trip resistance (trip) | 8 to 30 kOhm | 13.21 (ff_hot) to 17.61 kOhm (ss_cold), 15.25 at tt | schematic column, extracted wiring | 5 corners, every history |
+| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 13.21 to 17.61 kOhm, sigma(ln R) 5.3 % | schematic column, extracted wiring | tt, 20 seeds |
+| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.822 (sf_hot) to 2.065 (fs_cold); 1.762 to 1.901 over the 20 seeds | schematic column, extracted wiring | 5 corners, 20 seeds |
+| peak read current of a cell (readback) | 60 uA | 11.5 (ss_cold) to 22.8 uA (ff_hot) | extracted column | 5 corners |
+| virgin oxide during reads (readback) | 1.2 V | 0.28 (sf_hot) to 0.42 V (fs_cold) | extracted column | 5 corners |
+| thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.97974 V (ff_hot) and 1.97985 V (fs_cold) | extracted column | 5 corners at VPP 5.25 V |
+| read energy of a word of 2 kOhm cells (readback) | 90 pJ | 42.2 pJ at tt, without the sequencer's own switching | extracted column | tt |
+| read-level buffer phase margin (stability) | 45 degrees | 55.1 (fs_cold) to 60.3 degrees | schematic | 5 corners |
+| bias and buffer start-up (startup) | started | 1 at every corner | schematic | 5 corners |
+| preamp offset sigma (offset) | stretch 2 mV | 2.05 mV, missed | schematic | tt, 20 seeds |
+
+The run took 23.6 minutes on 8 cores and 166 CPU minutes. signoff/column.toml in the same run
+passed DRC, LVS and extraction of every block and of the column, and its column_read row
+(0 misreads at tt, ss_cold and ff_hot on the extracted column); only its own program-block area
+row is open.
 
 The trip search brackets each trip to 7.5 %, and a figure is the middle of its bracket, so 141.9
 and 152.5 kOhm are neighbouring grid points. At the five corners every column is searched after
 four histories (a 2 kOhm or a virgin word read just before, in the same range or in the other);
-the largest difference between histories of one column was one grid step. The 20 seeds run the
-same-range histories only.
+the histories of one column gave the same grid point at ff_hot, sf_hot and fs_cold and differed by
+one grid step at tt and ss_cold. The 20 seeds run the same-range histories only.
 
 The read energy leaves out the sequencer's own switching, because the whole-macro benches run the
 sequencer as RTL. A separate transistor-level run of the synthesised sequencer (3,433
-transistors, tt, 1.8 V) drew 13.2 pJ over one read cycle of the earlier eight-clock read, so a
-read costs about 65 pJ in all. That run is not part of CI and was not repeated for the nine-clock
-read.
+transistors, tt, 1.8 V) drew 13.2 pJ over one read cycle of the earlier eight-clock read. That
+run is not part of CI and was not repeated for the nine-clock read.
 
 Runs outside CI, each recorded with its misses:
 
@@ -147,13 +153,15 @@ access and trip benches cap the time step at 0.5 ns, which moved the sense signa
 against 0.02 ns at tt in a slice of eight columns; 1 ns moved the normal trip by one step of the
 search. The readback, whose cells lie far from either trip, caps it at 1 ns.
 
-| bench | CPU time of one run (measured with `time` on `signoff sim`, machine partly loaded) |
+| bench | CPU time of one run (`time` on `signoff sim`, tt, machine partly loaded) |
 |---|---|
-| readback | about 11 min (schematic), about 17 min on the extracted column |
-| access | about 4 min (schematic), about 5 min on the extracted column |
-| trip, a corner (four histories, 60 reads) | about 4.5 min |
+| readback, extracted column | about 17 min (Magic's netlist, 0.5 ns cap); the merged netlist and the 1 ns cap were not timed alone |
+| access, extracted column | about 3.7 min (merged netlist, ngspice alone), 4.75 min on Magic's netlist |
+| trip, a corner (four histories, 60 reads) | about 5 to 7 min |
 | trip, a mismatch seed (same-range histories) | about 2.5 min |
-| program | about 2.8 min |
+| program, extracted column | about 1.7 to 2.3 min |
+| column_read (signoff/column.toml), extracted column | about 0.5 min |
 | stability, startup, offset | under 10 s each |
 
-The CI run of commit 75d98ae in a fresh clone took 33 minutes on 8 cores and 167 CPU minutes (`time bash .ci/run`), while `make trip-seeds` ran beside it. It failed on the trip bench at ff_hot and passed every other row.
+The machine's speed varied by up to two times over the day, so these are rough. The whole CI run
+of bd96b47 took 166 CPU minutes.
