@@ -171,9 +171,11 @@ reviewed again before it was built (H1 to L2 below).
    * - D6
      - medium
      - CI took 26 minutes; readback at ss_cold alone 14 minutes.
-     - Readback, access and trip at a 0.5 ns step, idle rows merged in the trip bench, the
-       range-change searches at the five corners only. The CI run of 75d98ae still took 33
-       minutes and 167 CPU minutes, with the nine-clock read and the trip histories; not met.
+     - Readback at a 1 ns step cap and access and trip at 0.5 ns, idle rows merged in the trip
+       bench, the range-change searches at the five corners only, the trip on the schematic
+       column with the extracted wiring, and the extracted column's parallel fingers merged for
+       the readback, access and program benches. The CI run of bd96b47, with the extracted column
+       in those benches, took 23.6 minutes on 8 cores and 166 CPU minutes.
      - CI wall time
 
 Review of the revised sense path
