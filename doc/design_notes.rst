@@ -540,3 +540,29 @@ column's supply, so the clamp's source and the inhibit device's drain saw more t
 inhibit device is now two fingers of W 5 (L 0.35 kept, 2 pA of leakage at ff_hot), and the
 program bench on the extracted column gives 1.97985 V at fs_cold and 1.97974 V at ff_hot
 (``signoff sim``).
+
+Crossed corners after the tail and reset changes
+------------------------------------------------
+
+``make crossings`` was run again after the changes above (2026-12-20, schematic column with the
+extracted wiring in the trip, extracted column in the program bench). Program stress, phase
+margin, start-up and the preamp offset held at all four crossings (program stress at most
+1.97989 V at ss, -40 C, 1.98 V). The trip held at ss, -40 C, 1.98 V (132.1 to 141.9 kOhm and
+14.19 kOhm), at ff, 85 C, 1.62 V (141.9 to 152.5 kOhm and 15.25 to 16.39 kOhm) and at ss with the
+passives low (114.4 kOhm and 12.29 kOhm). At ff, 85 C, 1.98 V with the passives high it failed its
+end check in the four columns searched after a 2 kOhm read: 158.1 kOhm read unprogrammed in the
+first step and 166.0 kOhm programmed when read again at the end, so the trip moved by more than
+5 % during the run. The read level's dependence on earlier reads and the normal reference's lag
+(higher resistance, smaller current) are the suspects. It is listed in signoff/pending.
+
+Trip search with mismatch at ff_hot
+-----------------------------------
+
+``make trip-seeds`` at ff_hot (commit bd96b47) passed its nominal run, but 15 of the 20 seeds
+failed the end check of a normal-range same-range search: the final bracket, read again 5 %
+outside each end, read the same way at both ends, so in those columns the trip moved by more
+than 5 % between the first steps and the end of the run. At ss_cold all 20 seeds ran (152.5 to
+218.6 kOhm, 14.19 to 21.86 kOhm). With the crossed-corner failure at ff, 85 C and high passives,
+this points to a slow drift at 85 C that the corners without mismatch do not show; the read level
+and the normal reference's lag are the first suspects. It is not mended and stands in
+signoff/pending.

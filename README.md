@@ -87,9 +87,9 @@ Runs outside CI, each recorded with its misses:
 
 | run | what it showed |
 |---|---|
-| `make trip-seeds` (commit 75d98ae, schematic) | ss_cold: every seed ran, normal trips 141.9 to 203.4 kOhm, verify 13.21 to 20.34 kOhm, limit ratio 1.636 to 1.956, all inside the windows. ff_hot: the nominal run and 18 of the 20 seeds failed the end check, in both ranges, so no ff_hot figure is valid (doc/design_notes.rst) |
-| `make crossings` (schematic, before the auto-zero order and the 127 kOhm reference) | every row held at the four crossed corners; see doc/design_notes.rst |
-| `make mismatch-table` (schematic) | normal spread about 10 % (latch 8.3 %, preamp 3.7 %, reference branch 3.2 %, clamp 2.9 %), verify about 8 %; see doc/design_notes.rst |
+| `make trip-seeds` (commit bd96b47, schematic column with extracted wiring) | ss_cold: every seed ran; normal trips 152.5 to 218.6 kOhm (sigma of ln R 7.7 %), verify 14.19 to 21.86 kOhm (7.4 %), limit ratio 1.675 to 1.951, all inside the windows. ff_hot: the nominal run passed, but 15 of the 20 seeds failed the end check in a normal-range same-range search (a final bracket read the same way at both ends), so the ff_hot mismatch rows are not measured; the 5 seeds that ran gave 99.05 to 141.9 kOhm and 11.44 to 15.25 kOhm, ratio 1.755 to 1.903. Listed in signoff/pending |
+| `make crossings` (commit bd96b47) | program stress, phase margin, start-up and offset held at all four crossings; the trip held at three of them and failed its end check at ff, 85 C, 1.98 V with the passives high (doc/design_notes.rst); listed in signoff/pending |
+| `make mismatch-table` (schematic, after the tail and reset changes) | normal: preamp 3.3 %, latch 2.4 %, precharge 2.4 %, the rest under 2 %; verify: preamp 5.8 %, reference branch 2.8 %, clamp 2.4 %; see doc/design_notes.rst |
 
 ## Use
 
