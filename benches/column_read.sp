@@ -6,15 +6,18 @@ tapox column reads of a 2 kOhm, a virgin and a 50 kOhm cell in both ranges
 .include ../build/spice/tapox_wsdrv.spice
 
 * supplies and bench pins
-vdd vdd 0 {vdd}
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.5
 vread vread_src 0 0.1
 rread vread_src vread 10k
 ven en_src 0 pwl(0 0 4n 0 4.1n {vdd})
 ren en_src en 100
 vpp vpp_src 0 {vdd}
 rpp vpp_src vpp 1k
-vfgp fgp 0 0
-vinhb inhb 0 {vdd}
+vfgp fgp_src 0 0
+rfgp fgp_src fgp 100
+vinhb inhb_src 0 {vdd}
+rinhb inhb_src inhb 100
 
 * bias and read level
 xbias vcln vmid ibias vrl en vdd 0 tapox_bias
@@ -47,7 +50,8 @@ vwl1 wl1_src 0 pwl(0 0 340n 0 340.1n {vdd} 368n {vdd} 368.1n 0 484n 0 484.1n {vd
 rwl1 wl1_src wl1 100
 vwl2 wl2_src 0 pwl(0 0 376n 0 376.1n {vdd} 404n {vdd} 404.1n 0 412n 0 412.1n {vdd} 440n {vdd} 440.1n 0)
 rwl2 wl2_src wl2 100
-vwlidle wlidle 0 0
+vwlidle wlidle_src 0 0
+rwlidle wlidle_src wlidle 100
 
 * word drivers: rows 0 to 2 read, the thirteen idle rows on one driver pair
 xfgdrv0 fg0 wl0 fgp vrl vpp vdd 0 tapox_fgdrv

@@ -94,7 +94,9 @@ proc parallel::merge {text} {
     if {$subckt == 0} { error "no .subckt line" }
 
     # One instance stands for each group, with m summed and the junctions averaged over it. A
-    # finger drawn the other way round gives its drain's junction to the first one's source.
+    # finger drawn the other way round gives its drain's junction to the first one's source. The
+    # kit divides a device's mismatch by the square root of its mult, not of m, so mult is raised
+    # by the same count: the one draw of the group then has the spread of the sum of its fingers.
     set replaced [dict create]
     dict for {key members} $groups {
         if {[llength $members] == 1} continue
@@ -121,6 +123,8 @@ proc parallel::merge {text} {
             if {$key in $present} { dict set parameters $key [format %.6g [expr {[dict get $sums $key] / $count}]] }
         }
         dict set parameters m [format %.6g $count]
+        set mult [expr {[dict exists $parameters mult] ? [parallel::number [dict get $parameters mult]] : 1.0}]
+        dict set parameters mult [format %.6g [expr {$mult * $count}]]
         set fields [concat $name $nets $model]
         dict for {key value} $parameters { lappend fields $key=$value }
         dict set replaced [lindex $members 0] [join $fields]

@@ -14,10 +14,10 @@ proc read_case {name} {
 
 proc devices {text} { lsearch -all -inline -regexp [split $text \n] {^X} }
 
-test parallel-swapped {two fingers with drain and source swapped become one with m=2 and the same total junctions} -body {
+test parallel-swapped {two fingers with drain and source swapped become one with m=2, mult=2 and the same total junctions} -body {
     lassign [parallel::merge [read_case fingers.spice]] text before after
     list $before $after [lsearch -all -inline -regexp [devices $text] {^X[01] }]
-} -result {6 5 {{X0 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.145 ps=1.145 w=2 l=0.5 m=2}}}
+} -result {6 5 {{X0 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.145 ps=1.145 w=2 l=0.5 m=2 mult=2}}}
 
 test parallel-apart {devices with another width or another net are kept} -body {
     set input [read_case fingers.spice]
