@@ -484,7 +484,9 @@ count, not with the 750 wiring capacitors: 200 ns of the trip deck took 27.3 s w
 without them. The benches therefore simulate the project's own copy of the extraction
 (scripts/parallel.tcl), in which parallel fingers are one instance with m set to their count and
 their junctions summed (142 MOSFETs, the access time the same to six digits, about 14 % less CPU
-time). Such a merged group takes one mismatch draw, so a mismatch run must use Magic's netlist.
+time). A merged group takes one mismatch draw, and the kit divides a device's mismatch by the
+square root of its mult parameter, not of m, so each merged instance carries mult equal to its
+finger count: its one draw then has the spread of the sum of its fingers.
 At tt the readback took about 17 min against 11 min on the schematic, and a trip search on the
 flat extracted column 8.2 min against 3.6 min. The trip search therefore runs the schematic
 column with the extracted wiring laid onto its nets (capacitors on nets inside a block, 98 fF,
