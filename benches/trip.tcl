@@ -165,13 +165,12 @@ proc write_deck {path} {
         "vread vread_src 0 0.1" "rread vread_src vread 10k" \
         "vpp vpp_src 0 {vdd}" "rpp vpp_src vpp 1k" \
         "ven en_src 0 {vdd}" "ren en_src en 100" \
-        "vfgp fgp_src 0 0" "rfgp fgp_src fgp 100" "vinhb inhb_src 0 {vdd}" "rinhb inhb_src inhb 100"
+        "vfgp fgp 0 0" "vinhb inhb 0 {vdd}"
 
     lappend lines "" "* controls" [pwl pre pre [edges pre]] [pwl cle cle [edges cle]] \
         [pwl stb stb [edges stb]] [pwl range range [edges range]] [pwl pd pd [edges read] 1]
     dict for {role row} $rows { lappend lines [pwl wl$row wl$row [edges word $role]] }
-    set spare [dict get $column spare]
-    lappend lines "vwl$spare wl${spare}_src 0 0" "rwl$spare wl${spare}_src wl$spare 100"
+    lappend lines "vwl[dict get $column spare] wl[dict get $column spare] 0 0"
 
     # The idle rows are one driver and one cell a column with m set to their count, so the read
     # level, the bitlines and every select and fuse-gate line keep the load of the macro.

@@ -568,3 +568,14 @@ than 5 % between the first steps and the end of the run. At ss_cold all 20 seeds
 this points to a slow drift at 85 C that the corners without mismatch do not show; the read level
 and the normal reference's lag are the first suspects. It is not mended and stands in
 signoff/pending.
+
+Static pins of the trip deck
+----------------------------
+
+Feeding the trip deck's static pins (FGP, INHB and the idle rows' word line) through 100 Ohm
+instead of ideal DC sources made the search at fs_cold fail its end check in the CI run of
+9dd048c (normal range after a virgin read in the other range, bit 7: 140.1 and 166.0 kOhm both read
+unprogrammed). The deck's earlier pins were restored, with which fs_cold gives 152.5 kOhm,
+15.25 kOhm and a limit ratio of 2.065 (``signoff sim``). A decision within a few percent of the
+trip still moves with millivolt disturbances of static lines at fs_cold, as at ff_hot with
+mismatch; this is open.
