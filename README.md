@@ -27,6 +27,9 @@ RANGE and CLE pick which mirror output reaches the sense node SN, and only while
 output that is not connected is caught in saturation near VDD by an lvt PMOS gated by VMID, so no
 output ever runs in triode and the diodes stay static. The word line rises with precharge, the
 clamp drain is precharged by an NMOS follower, and every bitline is held at VSS between reads.
+VREAD is held at 0.1 V through 10 kOhm, the level of every bench. Other levels are not
+characterised, and the read does not tolerate them: at ss and -40 C a level of 0.7 V or 1.0 V put
+every cell from 2 kOhm to virgin on the unprogrammed side.
 
 SN integrates the difference between the mirror current and the cell current from the end of its
 reset to the strobe. An lvt gain stage (gain about 6) amplifies SN against SH, its sampled start
@@ -39,7 +42,19 @@ the StrongARM sees only the change of SN during sensing, and no read leaves anyt
 the next one.
 
 A read takes nine clocks of 4 ns: precharge for three with the word line up, sense for three,
-strobe on the sixth edge, then two clocks of bitline reset.
+strobe on the sixth edge, then two clocks of bitline reset. The 4 ns clock holds for the RTL
+sequencer, which the whole-macro benches run and from which the access and readback figures come.
+The synthesised sequencer does not meet timing with it at ss, -40 C and 1.62 V: simulated on
+transistors there, it drops SETTLE at the end of the wake but never drops BUSY, so it stays in its
+wake state and no read starts. A static timing run of the same netlist with the kit's ss, -40 C,
+1.60 V library finds register-to-register paths of about 7.6 ns. With a 5 ns or 6 ns clock the
+wake ends correctly at that corner. The sequencer's timing is not closed yet.
+
+The setup and hold times of RD, A, RANGE, PGM and DIN against CLK are not characterised yet. With
+RD raised 1.5 ns before the clock edge that starts the first read, the synthesised sequencer at
+1.62 V (tt and sf at 85 C, 4 ns clock) took that read with its eight pull-downs still on, so the
+bitlines were grounded while the word was sensed and the read was lost. At tt and 1.8 V the same
+stimulus read correctly.
 
 ## Results
 
@@ -47,18 +62,20 @@ The figures below come from `signoff run signoff/tapox.toml` in a fresh clone (t
 `bash .ci/run`) on 2026-12-20 at commit bd96b47. The readback, access and program benches simulate
 the extracted column (Magic's capacitance-only extraction of the drawn column, with parallel
 fingers merged), with the other blocks (bias, read-level buffer, word drivers) as schematics. The
-trip bench simulates the schematic column with the extracted wiring laid onto its nets. The
-stability, start-up and offset benches hold schematic blocks only. No figure comes from a model.
+trip bench simulates the schematic column with the extracted wiring laid onto its nets, and its
+figures hold for that netlist only. They do not carry over to the drawn column, which trips lower
+and whose trip the project has not measured. The stability, start-up and offset benches hold
+schematic blocks only. No figure comes from a model.
 
 | specification row (bench) | limit | figure | netlist | run |
 |---|---|---|---|---|
 | pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | extracted column | 5 corners |
 | access time at 1.62 V (access) | 40 ns, stretch 20 ns | 26.4 (ff_hot) to 28.4 ns (ss_cold), stretch missed | extracted column | 5 corners at 1.62 V |
-| normal trip resistance (trip) | 80 to 300 kOhm | 122.9 (ff_hot) to 176.1 kOhm (ss_cold), 141.9 to 152.5 at tt, after every history | schematic column, extracted wiring | 5 corners, every history |
-| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 176.1 kOhm over the 160 columns, sigma(ln R) 4.2 % | schematic column, extracted wiring | tt, 20 seeds |
-| verify trip resistance (trip) | 8 to 30 kOhm | 13.21 (ff_hot) to 17.61 kOhm (ss_cold), 15.25 at tt | schematic column, extracted wiring | 5 corners, every history |
-| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 13.21 to 17.61 kOhm, sigma(ln R) 5.3 % | schematic column, extracted wiring | tt, 20 seeds |
-| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.822 (sf_hot) to 2.065 (fs_cold); 1.762 to 1.901 over the 20 seeds | schematic column, extracted wiring | 5 corners, 20 seeds |
+| normal trip resistance (trip) | 80 to 300 kOhm | 122.9 (ff_hot) to 176.1 kOhm (ss_cold), 141.9 to 152.5 at tt, after every history | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
+| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 176.1 kOhm over the 160 columns, sigma(ln R) 4.2 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
+| verify trip resistance (trip) | 8 to 30 kOhm | 13.21 (ff_hot) to 17.61 kOhm (ss_cold), 15.25 at tt | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
+| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 13.21 to 17.61 kOhm, sigma(ln R) 5.3 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
+| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.822 (sf_hot) to 2.065 (fs_cold); 1.762 to 1.901 over the 20 seeds | schematic column, extracted wiring, not the drawn column | 5 corners, 20 seeds |
 | peak read current of a cell (readback) | 60 uA | 11.5 (ss_cold) to 22.8 uA (ff_hot) | extracted column | 5 corners |
 | virgin oxide during reads (readback) | 1.2 V | 0.28 (sf_hot) to 0.42 V (fs_cold) | extracted column | 5 corners |
 | thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.97974 V (ff_hot) and 1.97985 V (fs_cold) | extracted column | 5 corners at VPP 5.25 V |
@@ -87,8 +104,8 @@ Runs outside CI, each recorded with its misses:
 
 | run | what it showed |
 |---|---|
-| `make trip-seeds` (commit bd96b47, schematic column with extracted wiring) | ss_cold: every seed ran; normal trips 152.5 to 218.6 kOhm (sigma of ln R 7.7 %), verify 14.19 to 21.86 kOhm (7.4 %), limit ratio 1.675 to 1.951, all inside the windows. ff_hot: the nominal run passed, but 15 of the 20 seeds failed the end check in a normal-range same-range search (a final bracket read the same way at both ends), so the ff_hot mismatch rows are not measured; the 5 seeds that ran gave 99.05 to 141.9 kOhm and 11.44 to 15.25 kOhm, ratio 1.755 to 1.903. Listed in signoff/pending |
-| `make crossings` (commit bd96b47) | program stress, phase margin, start-up and offset held at all four crossings; the trip held at three of them and failed its end check at ff, 85 C, 1.98 V with the passives high (doc/design_notes.rst); listed in signoff/pending |
+| `make trip-seeds` (commit bd96b47, schematic column with extracted wiring) | The trips hold for that netlist and do not carry over to the drawn column, which trips lower and whose trip is not measured. ss_cold: every seed ran; normal trips 152.5 to 218.6 kOhm (sigma of ln R 7.7 %), verify 14.19 to 21.86 kOhm (7.4 %), limit ratio 1.675 to 1.951, all inside the windows. ff_hot: the nominal run passed, but 15 of the 20 seeds failed the end check in a normal-range same-range search (a final bracket read the same way at both ends), so the ff_hot mismatch rows are not measured; the 5 seeds that ran gave 99.05 to 141.9 kOhm and 11.44 to 15.25 kOhm, ratio 1.755 to 1.903. Listed in signoff/pending |
+| `make crossings` (commit bd96b47) | program stress, phase margin, start-up and offset held at all four crossings; the trip (schematic column with extracted wiring, not the drawn column) held at three of them and failed its end check at ff, 85 C, 1.98 V with the passives high (doc/design_notes.rst); listed in signoff/pending |
 | `make mismatch-table` (schematic, after the tail and reset changes) | normal: preamp 3.3 %, latch 2.4 %, precharge 2.4 %, the rest under 2 %; verify: preamp 5.8 %, reference branch 2.8 %, clamp 2.4 %; see doc/design_notes.rst |
 
 ## Use
