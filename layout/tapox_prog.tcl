@@ -27,11 +27,11 @@ proc draw_prog {} {
     set prog(pd_y) $low
 
     # inhibit pmos beside it: two fingers, drain in the middle to the bitline, sources to the ring
-    device inh sky130_fd_pr__pfet_01v8 5.2 5.0 w 5 l 0.35 nf 2 guard 1
+    device inh sky130_fd_pr__pfet_01v8 5.2 5.0 w 1 l 0.35 nf 2 guard 1
     set y [sd_y inh 1]
     via1 [sd_x inh 1] $y
     wire metal2 0.26 0 $y [sd_x inh 1] $y
-    lassign [strap_tap inh right] rx
+    lassign [strap_tap inh right] rx y_inh_ring
     lassign [strap_tap inh left] lx
     wire metal1 0.23 [sd_x inh 2] $y $rx $y
     wire metal1 0.23 $lx $y [sd_x inh 0] $y
@@ -45,6 +45,22 @@ proc draw_prog {} {
     set prog(inhb_y) [expr {$gy + 0.4}]
     set prog(inhb_x) $x
     via12 $x $prog(inhb_y)
+
+    # bleeder under the inhibit pmos: source to the bitline, gate and drain down to the VSS
+    # strap, ring on VDD with the inhibit pmos's ring
+    device bld sky130_fd_pr__pfet_01v8 5.2 -3.0 w 0.42 l 1 nf 1 guard 1
+    set y [sd_y bld 0]
+    via1 [sd_x bld 0] $y
+    wire metal2 0.26 0 $y [sd_x bld 0] $y
+    lassign [lindex [gates bld bottom] 0] gx gy
+    wire metal1 0.23 $gx $gy $gx $vss_y
+    wire metal1 0.23 $vss_x $vss_y $gx $vss_y
+    set drain_x [sd_x bld 1]
+    via1 $drain_x $y
+    path metal2 0.26 $drain_x $y $drain_x -5.0 $gx -5.0
+    via1 $gx -5.0
+    lassign [strap_tap bld right] ring_x ring_y1
+    wire metal1 0.23 $ring_x $ring_y1 $ring_x $y_inh_ring
 
     set prog(vdd_x) $rx
     set prog(vdd_y) $y

@@ -154,9 +154,12 @@ module tapox_seq #(
 
         // program: the pulled-down bitline is switched break-before-make
         // against its inhibit, and only one bit is pulled down at a time
+        // PRE drives the clamp drains through the precharge followers while programming,
+        // so a breakdown step on a pulled-down bitline cannot pull one below VSS
         PROGRAM_SELECT: begin
           state <= INHIBIT;
           FGP   <= 1'b1;
+          PRE   <= 1'b1;
           INHB  <= '0;
         end
         INHIBIT, BIT_RECOVER:
@@ -168,6 +171,7 @@ module tapox_seq #(
             state <= PROGRAM_END;
             WL    <= '0;
             FGP   <= 1'b0;
+            PRE   <= 1'b0;
             INHB  <= '1;
           end
         BIT_RELEASE: begin
@@ -197,8 +201,9 @@ module tapox_seq #(
           end else
             count <= count - 1'b1;
 
+        // an unused state code leaves nothing driven, PRE included
         default:
-          state <= SLEEP;
+          rest();
       endcase
     end
   end
