@@ -40,7 +40,8 @@ devices side by side in an inverter row share one side of their rings.
    * - tapox_prog
      - 8.15 by 17.46
      - thick-oxide pull-down of W 14 in two fingers with its drain under the bitline, gate contacts
-       on top and sources down, inhibit PMOS beside it between the supply straps
+       on top and sources down, inhibit PMOS (two fingers of W 1) beside it between the supply
+       straps, and the bleeder PMOS (W 0.42, L 1) under that, its gate and drain on the VSS strap
    * - tapox_clamp
      - 18.7 by 9.2
      - clamp follower between two dummies, transmission gate to SN, CLE inverter
@@ -484,7 +485,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
 The program block exceeds its area row (70 um2) since it was redrawn with the thick-oxide
 pull-down, and that row is left as it was.
 
-Magic extracts 826.3 fF of wiring capacitance in the whole column (``tapox_column.wiring_fF``) in
+Magic extracts 833.2 fF of wiring capacitance in the whole column (``tapox_column.wiring_fF``) in
 about 5 s. The sense nets carry, in all:
 
 .. list-table::
@@ -494,8 +495,8 @@ about 5 s. The sense nets carry, in all:
      - extracted (fF)
      - largest parts (fF)
    * - BL
-     - 39.5
-     - VSS 22.8, PD 1.6
+     - 41.4
+     - VSS 23.0, VDD 2.1, PD 1.7
    * - X
      - 5.5
      - VSS 2.5, VDD 0.9, SN 0.7

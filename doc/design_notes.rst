@@ -579,3 +579,78 @@ unprogrammed). The deck's earlier pins were restored, with which fs_cold gives 1
 15.25 kOhm and a limit ratio of 2.065 (``signoff sim``). A decision within a few percent of the
 trip still moves with millivolt disturbances of static lines at fs_cold, as at ff_hot with
 mismatch; this is open.
+
+Thin-oxide stress at the instant of breakdown
+---------------------------------------------
+
+The program bench held the pulsed cell at 2 kOhm for the whole pulse and fed VDD through 0.5 Ohm,
+so the pins sat about 0.3 mV under 1.98 V and the instant of breakdown was never simulated. It now
+holds VDD at 1.98 V at the pins and lets the pulsed cell (word 9, bit 0) break from 10 MOhm to
+2 kOhm within 0.1 ns in mid-pulse, with a 2 kOhm and a 50 kOhm cell on the same row in two
+inhibited columns and a 2 kOhm cell on row 3 of the pulsed column. On the extracted column this
+gave 1.98163 V at ff_hot and 1.98044 V at fs_cold. At breakdown the pulled-down bitline steps up
+by about 65 mV. The clamp drain X, which nothing drove while PRE and CLE were low, first dipped
+1.9 mV under VSS as the charge of MC's channel moved, so the precharge follower (drain on VDD)
+and the transmission-gate PMOS (gate and n-well on VDD) saw more than VDD. The inhibited
+bitlines, held at exactly VDD by MINH, rose 0.06 mV over VDD during the VPP edge from current
+coupled in through the selected row, which MC's source-to-body saw.
+
+The sequencer now holds PRE high with FGP, so the precharge follower drives X to about 1.1 V in
+the pulled-down column and to a threshold under VDD in the others. A bleeder PMOS (W 0.42, L 1)
+from the bitline to VSS, gate on VSS, conducts only while the bitline is near VDD, and its 10 to
+20 uA through MINH hold an inhibited bitline some millivolts under VDD. The three attempts, each
+run with ``signoff sim`` at ff_hot on the extracted column unless named, were these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Change
+     - Worst pair
+     - What set it
+   * - PRE held with FGP, bleeder gated by INHB
+     - 1.98027 V
+     - The breakdown step lifts INHB of the pulled-down column 0.27 mV over VDD through MINH's
+       gate overlap, against the bleeder's drain on VSS.
+   * - PRE held with FGP, bleeder gate on VSS (built)
+     - 1.98011 V, 1.98009 V at fs_cold
+     - CLEB, held at VDD by the CLE inverter, is lifted 0.11 mV through the transmission gate's
+       overlap when X steps up 42 mV at breakdown. X stays above 1.096 V and the inhibited
+       bitlines at least 5 mV under VDD.
+   * - As built, with the CLE inverter's PMOS at W 4.2 instead of 0.84 (extracted netlist edited,
+       not drawn)
+     - 1.98008 V
+     - RST of the precharge delay chain, lifted from X through SN and SH. Next come the PRE pin
+       through its 100 Ohm source (1.98007 V) and RST and RSTB of every column during the VPP
+       edge (1.98004 V), when VRL and with it VMID and VCLN move by 10 to 20 mV.
+
+The third change gains 30 uV and leaves the row unmet, so it was not built. A reviewer's run with
+MINH, the bleeder and the CLE inverter in thick oxide and X driven by a thick follower from FGP
+still left RST at 1.98007 V. The remaining excess comes from nodes held at a rail by a logic
+driver and coupled to a node that must move during the pulse: the bitline and X at breakdown,
+and the bias lines at the VPP edge. With VDD exactly at 1.98 V every such coupling puts a thin
+device over the limit by tens of microvolts. Removing it needs the thin-oxide read path isolated
+from the bitline and the bias held still while programming, which is a change of structure that
+was not made. program_stress stays in signoff/pending with 1.98011 V.
+
+The figure is not repeatable at this level. One deck gave 1.98163 V under ``signoff sim`` and
+1.98187 V when run again with plain ``ngspice -b``. With ``reltol=1e-4`` a trial deck of the
+second change gave 1.9801 V against 1.98011 V.
+
+The review of these changes found that releasing an inhibit floated the bitline. When INHB rose
+with PD still low, MINH (then W 10) dumped its channel charge onto the bitline, which floated at
+2.14 to 2.17 V for a clock and reached 2.27 V on the PD edge in the review's runs. With the
+bleeder's gate on VSS that voltage would sit across its oxide. MINH is now W 2 in two fingers,
+since the bleeder holds the inhibited bitline. The bitline then peaks at 1.964 V at release at
+ff_hot, and the bleeder discharges it before PD rises.
+
+Two cases stay outside the program bench, whose VPP pulse lies within one bit's pull-down. With
+VPP held over the step to a second bit, the full-swing bitline edges of the released and the
+re-inhibited column reach thin devices at 1.98413 V at ff_hot, MINH's gate to source being the
+worst. With VPP still high when the operation ends, the selected fuse-gate line discharges into
+VRL through the read pull-down and lifts nodes of every column to 2.05488 V. Both were two-bit
+runs of the program bench outside CI and are listed in signoff/pending.
+
+Every operation starts with the bitlines pulled to -0.21 V by PD's falling edge through the
+pull-down's gate overlap, so MINH sees 2.19 V from drain to source for a moment. That happens
+outside the program pulse, where the specification sets no limit, and is not mended.

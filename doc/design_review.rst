@@ -299,3 +299,65 @@ by at most 2 mV between histories.
        hold and latch input nodes of eight columns (about 1.2 pF) hang on VMID during the wake.
      - The start-up bench now carries 1.2 pF on VMID.
      - startup
+
+Review of the program-time drive
+--------------------------------
+
+A cell breaking in mid-pulse took thin devices of its column over 1.98 V, because the clamp drain
+X was left undriven while programming and the inhibited bitlines sat at exactly VDD. The plan held
+PRE high with FGP and added a bleeder PMOS from each bitline to VSS. Before it was built, a
+reviewer with no part in it got the specification and the plan and ran the program deck at ff_hot
+and fs_cold with the changes patched in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 38 30 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The bleeder's gate on INHB: the breakdown step lifts INHB of the pulled-down column to
+       1.98026 V against the bleeder's drain on VSS.
+     - Gate on VSS. The bleeder is off while the bitline is under a threshold.
+     - program
+   * - P2
+     - high
+     - The row is still missed. CLEB, RST and RSTB, the PRE and INHB pins reach 1.98001 to
+       1.98011 V at ff_hot.
+     - Not removed. Three attempts are in the design notes, and the row is in signoff/pending.
+     - program
+   * - P3
+     - high
+     - Releasing an inhibit with PD still low floats the bitline at 2.14 to 2.17 V, and the PD edge
+       takes it to 2.27 V. With VPP held over the step to the next bit this falls inside the pulse.
+     - MINH narrowed from W 10 to W 2, the bleeder holding the inhibited bitline. The bitline peaks
+       at 1.964 V at release. VPP held over the step still gives 1.98413 V, which is listed.
+     - program run over its whole length, outside CI
+   * - P4
+     - medium
+     - The X step at breakdown lifts the PRE pin through the follower's gate, 1.98007 V from PRE
+       to VSS.
+     - Not changed. A thick follower gated by FGP would need FGP in every column.
+     - program
+   * - P5
+     - medium
+     - One deck gave 1.98163 V under signoff and 1.98187 V in a second run, so residuals of tens of
+       microvolts do not rank reliably.
+     - None. Recorded with the figures.
+     - none
+   * - P6
+     - medium
+     - When FGP rises, VRL falls from 0.1 to 0.04 V and VCLN and VMID move 12 to 23 mV for about
+       80 ns, inside the pulse that starts 12 ns later. RST and RSTB of every column move 40 to
+       50 uV.
+     - Not changed. A longer wait before the first release would remove it.
+     - program
+   * - P7
+     - low
+     - An unused state code went to SLEEP without resetting the outputs, so PRE could stay high.
+     - The default branch runs the reset task.
+     - sequencer reset test (pending)

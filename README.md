@@ -56,6 +56,19 @@ RD raised 1.5 ns before the clock edge that starts the first read, the synthesis
 bitlines were grounded while the word was sensed and the read was lost. At tt and 1.8 V the same
 stimulus read correctly.
 
+A program operation (RD with PGM high) writes the set bits of DIN into word A one at a time. The
+sequencer raises FGP, which puts the word's fuse-gate line on VPP and every other one on VSS,
+and holds every bitline at VDD through its inhibit PMOS. Each set bit, lowest first, is then
+released from its inhibit and pulled to VSS for PULSE_CYCLES clocks (250 by default): the k-th set
+bit (k = 0 for the lowest) is pulled down from the 3 + k(PULSE_CYCLES + 2)-th clock edge after the
+edge that takes RD, for PULSE_CYCLES clocks. VPP (4.75 to 5.25 V, through 1 kOhm with 10 ns edges
+in the benches) must rise only after a bit's pull-down has turned on and be back at VDD before it
+turns off. At every other time VPP is held at VDD. Held over the step to the next bit or until the
+operation ends, VPP lifts thin-oxide devices over 1.98 V (signoff/pending). PRE stays high for the
+whole operation, so the precharge followers drive the clamp drains, and a bleeder PMOS holds each
+inhibited bitline a few millivolts under VDD. The operation ends with the word line released and
+four clocks with every bitline pulled to VSS.
+
 ## Results
 
 The figures below come from `signoff run signoff/tapox.toml` in a fresh clone (the CI job,
@@ -150,7 +163,7 @@ each block and the whole column, and all pass DRC (the kit's KLayout deck and Ma
 LVS; a planted layout fault (tests/faults/mirror_wrong_side.patch) fails the preamp's LVS, and a
 short deck of its own (benches/column_read.sp) reads a 2 kOhm, a virgin and a 50 kOhm cell in both
 ranges on the extracted column at three corners. The column's extracted netlist (Magic,
-capacitance only) carries 826 fF of wiring. signoff/tapox.toml gives the column its layout, so the
+capacitance only) carries 833 fF of wiring. signoff/tapox.toml gives the column its layout, so the
 readback, access and program benches simulate the extracted column. They use the project's copy
 of Magic's extraction in which the parallel fingers of each device are merged into one instance
 (`make extracted`, scripts/parallel.tcl), because ngspice's time follows the instance count. The
