@@ -72,7 +72,7 @@ four clocks with every bitline pulled to VSS.
 ## Results
 
 The figures below come from `signoff run signoff/tapox.toml` in a fresh clone (the CI job,
-`bash .ci/run`) on 2026-12-20 at commit bd96b47. The readback, access and program benches simulate
+`bash .ci/run`) on 2026-12-20 at commit 1d6c0ef. The readback, access and program benches simulate
 the extracted column (Magic's capacitance-only extraction of the drawn column, with parallel
 fingers merged), with the other blocks (bias, read-level buffer, word drivers) as schematics. The
 trip bench simulates the schematic column with the extracted wiring laid onto its nets, and its
@@ -84,20 +84,20 @@ schematic blocks only. No figure comes from a model.
 |---|---|---|---|---|
 | pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | extracted column | 5 corners |
 | access time at 1.62 V (access) | 40 ns, stretch 20 ns | 26.4 (ff_hot) to 28.4 ns (ss_cold), stretch missed | extracted column | 5 corners at 1.62 V |
-| normal trip resistance (trip) | 80 to 300 kOhm | 122.9 (ff_hot) to 176.1 kOhm (ss_cold), 141.9 to 152.5 at tt, after every history | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
-| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 176.1 kOhm over the 160 columns, sigma(ln R) 4.2 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
+| normal trip resistance (trip) | 80 to 300 kOhm | 122.9 (ff_hot) to 176.1 kOhm (ss_cold), 152.5 at tt, after every history | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
+| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 163.9 kOhm over the 160 columns, sigma(ln R) 4.5 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
 | verify trip resistance (trip) | 8 to 30 kOhm | 13.21 (ff_hot) to 17.61 kOhm (ss_cold), 15.25 at tt | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
-| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 13.21 to 17.61 kOhm, sigma(ln R) 5.3 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
-| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.822 (sf_hot) to 2.065 (fs_cold); 1.762 to 1.901 over the 20 seeds | schematic column, extracted wiring, not the drawn column | 5 corners, 20 seeds |
-| peak read current of a cell (readback) | 60 uA | 11.5 (ss_cold) to 22.8 uA (ff_hot) | extracted column | 5 corners |
-| virgin oxide during reads (readback) | 1.2 V | 0.28 (sf_hot) to 0.42 V (fs_cold) | extracted column | 5 corners |
-| thin-oxide stress under the program pulse (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.97974 V (ff_hot) and 1.97985 V (fs_cold) | extracted column | 5 corners at VPP 5.25 V |
+| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 14.19 to 17.61 kOhm over the 160 columns, sigma(ln R) 5.4 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
+| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.822 (sf_hot) to 2.065 (fs_cold); 1.757 to 1.915 over the 20 seeds | schematic column, extracted wiring, not the drawn column | 5 corners, 20 seeds |
+| peak read current of a cell (readback) | 60 uA | 11.5 (ss_cold) to 23.0 uA (ff_hot) | extracted column | 5 corners |
+| virgin oxide during reads (readback) | 1.2 V | 0.28 (sf_hot) to 0.34 V (fs_cold) | extracted column | 5 corners |
+| thin-oxide stress under the program pulse, the cell breaking in mid-pulse, VDD 1.98 V at the pins (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.98011 V (ff_hot) and 1.98009 V (fs_cold), missed and listed in signoff/pending | extracted column | 5 corners at VPP 5.25 V |
 | read energy of a word of 2 kOhm cells (readback) | 90 pJ | 42.2 pJ at tt, without the sequencer's own switching | extracted column | tt |
 | read-level buffer phase margin (stability) | 45 degrees | 55.1 (fs_cold) to 60.3 degrees | schematic | 5 corners |
 | bias and buffer start-up (startup) | started | 1 at every corner | schematic | 5 corners |
 | preamp offset sigma (offset) | stretch 2 mV | 2.05 mV, missed | schematic | tt, 20 seeds |
 
-The run took 23.6 minutes on 8 cores and 166 CPU minutes. signoff/column.toml in the same run
+The run took 18.1 minutes on 8 cores and 136 CPU minutes. signoff/column.toml in the same run
 passed DRC, LVS and extraction of every block and of the column, and its column_read row
 (0 misreads at tt, ss_cold and ff_hot on the extracted column); only its own program-block area
 row is open.
@@ -105,8 +105,9 @@ row is open.
 The trip search brackets each trip to 7.5 %, and a figure is the middle of its bracket, so 141.9
 and 152.5 kOhm are neighbouring grid points. At the five corners every column is searched after
 four histories (a 2 kOhm or a virgin word read just before, in the same range or in the other);
-the histories of one column gave the same grid point at ff_hot, sf_hot and fs_cold and differed by
-one grid step at tt and ss_cold. The 20 seeds run the same-range histories only.
+the histories of one column gave the same grid point at tt, ff_hot, sf_hot and fs_cold and
+differed by one grid step at ss_cold. The 20 seeds run the same-range histories only, and sigma(ln
+R) is taken over their 160 columns.
 
 The read energy leaves out the sequencer's own switching, because the whole-macro benches run the
 sequencer as RTL. A separate transistor-level run of the synthesised sequencer (3,433
@@ -118,7 +119,8 @@ Runs outside CI, each recorded with its misses:
 | run | what it showed |
 |---|---|
 | `make trip-seeds` (commit bd96b47, schematic column with extracted wiring) | The trips hold for that netlist and do not carry over to the drawn column, which trips lower and whose trip is not measured. ss_cold: every seed ran; normal trips 152.5 to 218.6 kOhm (sigma of ln R 7.7 %), verify 14.19 to 21.86 kOhm (7.4 %), limit ratio 1.675 to 1.951, all inside the windows. ff_hot: the nominal run passed, but 15 of the 20 seeds failed the end check in a normal-range same-range search (a final bracket read the same way at both ends), so the ff_hot mismatch rows are not measured; the 5 seeds that ran gave 99.05 to 141.9 kOhm and 11.44 to 15.25 kOhm, ratio 1.755 to 1.903. Listed in signoff/pending |
-| `make crossings` (commit bd96b47) | program stress, phase margin, start-up and offset held at all four crossings; the trip (schematic column with extracted wiring, not the drawn column) held at three of them and failed its end check at ff, 85 C, 1.98 V with the passives high (doc/design_notes.rst); listed in signoff/pending |
+| `make crossings` (commit bd96b47, the program bench before its breakdown case) | program stress, phase margin, start-up and offset held at all four crossings; the trip (schematic column with extracted wiring, not the drawn column) held at three of them and failed its end check at ff, 85 C, 1.98 V with the passives high (doc/design_notes.rst); listed in signoff/pending |
+| two-bit program at ff_hot, the program bench edited outside the repository (circuit of commit fa1ae47) | VPP held over the step to the second bit: 1.98413 V; VPP held until the operation ends: 2.05488 V; listed in signoff/pending |
 | `make mismatch-table` (schematic, after the tail and reset changes) | normal: preamp 3.3 %, latch 2.4 %, precharge 2.4 %, the rest under 2 %; verify: preamp 5.8 %, reference branch 2.8 %, clamp 2.4 %; see doc/design_notes.rst |
 
 ## Use
@@ -183,15 +185,15 @@ access and trip benches cap the time step at 0.5 ns, which moved the sense signa
 against 0.02 ns at tt in a slice of eight columns; 1 ns moved the normal trip by one step of the
 search. The readback, whose cells lie far from either trip, caps it at 1 ns.
 
-| bench | CPU time of one run (`time` on `signoff sim`, tt, machine partly loaded) |
+| bench | CPU time of one run in the CI run of 1d6c0ef |
 |---|---|
-| readback, extracted column | about 17 min (Magic's netlist, 0.5 ns cap); the merged netlist and the 1 ns cap were not timed alone |
-| access, extracted column | about 3.7 min (merged netlist, ngspice alone), 4.75 min on Magic's netlist |
-| trip, a corner (four histories, 60 reads) | about 5 to 7 min |
-| trip, a mismatch seed (same-range histories) | about 2.5 min |
-| program, extracted column | about 1.7 to 2.3 min |
-| column_read (signoff/column.toml), extracted column | about 0.5 min |
+| readback, extracted column | 10.2 to 11.5 min a corner |
+| access, extracted column | 2.6 to 2.9 min a corner |
+| trip, a corner (four histories, 60 reads) | 3.0 to 4.2 min |
+| trip, a mismatch seed (same-range histories) | 2.0 to 2.5 min |
+| program, extracted column | 1.1 min a corner |
+| column_read (signoff/column.toml), extracted column | 0.2 to 0.3 min a corner |
 | stability, startup, offset | under 10 s each |
 
-The machine's speed varied by up to two times over the day, so these are rough. The whole CI run
-of bd96b47 took 166 CPU minutes.
+Each run is one single-threaded ngspice process, and the figures are the wall time of each run
+while eight ran at once on 8 cores. The whole CI run took 136 CPU minutes.
