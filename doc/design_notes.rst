@@ -597,8 +597,9 @@ coupled in through the selected row, which MC's source-to-body saw.
 
 The sequencer now holds PRE high with FGP, so the precharge follower drives X to about 1.1 V in
 the pulled-down column and to a threshold under VDD in the others. A bleeder PMOS (W 0.42, L 1)
-from the bitline to VSS, gate on VSS, conducts only while the bitline is near VDD, and its 10 to
-20 uA through MINH hold an inhibited bitline some millivolts under VDD. The three attempts, each
+from the bitline to VSS, gate on VSS, conducts only while the bitline is near VDD, and its 6 to
+19 uA (DC over the five processes, -40 and 85 C, 1.62 and 1.98 V) through MINH hold an inhibited
+bitline some millivolts under VDD. The three attempts, each
 run with ``signoff sim`` at ff_hot on the extracted column unless named, were these.
 
 .. list-table::

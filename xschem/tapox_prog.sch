@@ -26,4 +26,4 @@ C {lab_pin.sym} 20 -490 0 1 {name=l9 lab=BL}
 C {lab_pin.sym} -20 -460 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 20 -430 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -460 0 1 {name=l12 lab=VDD}
-T {bleeder, on only with the bitline near VDD: 10 to 20 uA through MINH keep an inhibited bitline some mV under VDD. Gate on VSS, since the breakdown step lifts INHB over VDD} 70 -530 0 0 0.2 0.2 {}
+T {bleeder, on only with the bitline near VDD: 6 to 19 uA over the corners through MINH keep an inhibited bitline some mV under VDD. Gate on VSS, since the breakdown step lifts INHB over VDD} 70 -530 0 0 0.2 0.2 {}
