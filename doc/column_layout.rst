@@ -55,8 +55,8 @@ devices side by side in an inverter row share one side of their rings.
        3 um hold capacitor CH on the left, and the delay chain in two inverter rows below
    * - tapox_latch
      - 15.4 by 54.09
-     - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them, the
-       gain row (MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the gain
+     - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them (the
+       kick capacitors CLB and CLA above those, over the precharge), the gain row (MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the gain
        row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, the inverter row with the
        output buffer on its left, and at the bottom the tail MGT on the left, the two NAND gates
        and the bias PMOS MGBP on the right
@@ -115,6 +115,15 @@ A MIM capacitor must keep 1.34 um from every metal3 shape that is not its own bo
 (capm.11). The taps of GB and GA therefore drop from the top plates on metal4 and reach metal3
 only at y 51.6, below the capacitors.
 
+The kick capacitors CLB and CLA (W 2.4, L 6) stand above CCB and CCA with the same orientation,
+from y 57.8 to 64.2, over the precharge block, which uses no metal3 or metal4 there. Their bottom
+plates are joined on metal3 to those of CCB and CCA, which are LB and LA, so each input keeps the
+same wiring. They start 1.25 um above CCB and CCA, because bottom plates of different capacitors
+must be 1.2 um apart where no metal3 joins them (capm.2b), and they are 2.4 um wide so that each
+keeps 1.34 um from the VSS landing at x 10.5 and from the VMID lane at x 16.8. CLA's top plate is
+joined to the VSS strap beside it on metal4. CLB's top plate rises on metal4 to y 65.6 and crosses
+under the VDD strap on metal3 to a via on the VSS strap.
+
 The delay chains of the precharge are drawn with ``inverter_row`` from ``layout/lib.tcl``. Each
 inverter has its PMOS above its NMOS with the gate contacts facing each other, the PMOS rings
 aligned on a VDD rail at the top of the row and the NMOS rings on a VSS rail at the bottom. Equal
@@ -169,7 +178,7 @@ ends exactly at the column's edges so that it joins its neighbour.
      - (0, 0), drawn in column coordinates
    * - tapox_latch
      - 1.7 to 17.1
-     - 7.06 to 61.15
+     - 7.06 to 61.15, its kick capacitors to 65.9
      - (0, 0), drawn in column coordinates
    * - tapox_preamp
      - 17.1 to 48.0
@@ -263,14 +272,15 @@ The precharge, preamp and latch are drawn as cells of their own with the helpers
 signoff/column.toml. They follow these rules:
 
 * Each block stays inside its own area and uses metal1 to metal3. Metal4 is free for them
-  except the two supply straps.
+  except the two supply straps. The latch's kick capacitors are the one exception: they lie over
+  the precharge on metal3 and metal4, from y 57.8 to 65.9.
 * The sense nets end on metal2 at the lower edge of the clamp row (y 78.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
   below.
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
 * Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
-  precharge, CCA and CCB in the latch) must keep clear of the straps, which occupy x 8.1 to 11.1
+  precharge, CCA, CCB, CLA and CLB in the latch) must keep clear of the straps, which occupy x 8.1 to 11.1
   on metal4.
 * SN reaches the preamp by a metal2 jog to the right inside the precharge area and down the gap
   between the latch and the preamp, under no control line.
@@ -472,7 +482,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
    * - tapox_latch
      - clean
      - match
-     - 833.0
+     - 906.1
    * - tapox_preamp
      - clean
      - match

@@ -555,7 +555,8 @@ passives low (114.4 kOhm and 12.29 kOhm). At ff, 85 C, 1.98 V with the passives 
 end check in the four columns searched after a 2 kOhm read: 158.1 kOhm read unprogrammed in the
 first step and 166.0 kOhm programmed when read again at the end, so the trip moved by more than
 5 % during the run. The read level's dependence on earlier reads and the normal reference's lag
-(higher resistance, smaller current) are the suspects. It is listed in signoff/pending.
+(higher resistance, smaller current) were the first suspects. The cause was the StrongARM's kick
+through the offset-storage capacitors, found and mended later (see below).
 
 Trip search with mismatch at ff_hot
 -----------------------------------
@@ -565,9 +566,8 @@ failed the end check of a normal-range same-range search: the final bracket, rea
 outside each end, read the same way at both ends, so in those columns the trip moved by more
 than 5 % between the first steps and the end of the run. At ss_cold all 20 seeds ran (152.5 to
 218.6 kOhm, 14.19 to 21.86 kOhm). With the crossed-corner failure at ff, 85 C and high passives,
-this points to a slow drift at 85 C that the corners without mismatch do not show; the read level
-and the normal reference's lag are the first suspects. It is not mended and stands in
-signoff/pending.
+this pointed to a slow drift at 85 C. There was none: the decisions near the trip followed the
+StrongARM's kick rather than the input, which is mended below.
 
 Static pins of the trip deck
 ----------------------------
@@ -655,3 +655,114 @@ runs of the program bench outside CI and are listed in signoff/pending.
 Every operation starts with the bitlines pulled to -0.21 V by PD's falling edge through the
 pull-down's gate overlap, so MINH sees 2.19 V from drain to source for a moment. That happens
 outside the program pulse, where the specification sets no limit, and is not mended.
+
+StrongARM kick through the offset-storage capacitors
+----------------------------------------------------
+
+The crossed-corner trip at ff, 85 C, 1.98 V with the passives high still failed its end check at
+commit 40d55f8, and the first decision of the failing search read 158.1 kOhm unprogrammed although
+every later read put the trip near 164 kOhm. A copy of the trip bench that also wrote the node
+voltages, run by ``signoff sim`` on the schematic column with extracted wiring, showed the cause. Reads with almost equal inputs, LA - LB of 20.0 and
+21.7 mV just before the strobe, were decided opposite ways, and a read with -8.6 mV was decided
+the same way as the second. When STB rises, the StrongARM's tail falls from about 1.49 V to VSS
+and the input pair's channel charge pulls the floating inputs LA and LB down by 0.65 V. Through the
+25 fF coupling capacitors this pulled GA and GB down by 0.55 V, below the gain stage's tail GT, so
+the pair went into triode and shorted its outputs together. The kick also reached SN and SH through
+the pair's gates (19 and 26 mV), and the difference between the two, 7 mV, was larger than the
+signal. At the moment of decision LA - LB had shrunk to 2 to 4 mV and was set by the kick rather
+than by the cell.
+
+CLA and CLB, MIM capacitors of W 2.4, L 6 (about 30 fF) from LA and LB to VSS, now take the
+kick, and the auto-zero switches that hold LA and LB at VMID are W 0.84 instead of W 0.42. The
+sizes come from a bench of the latch and precharge blocks alone (ideal current into SN, each
+history read followed by test reads around the threshold, ``signoff``'s start-up file, outside the
+project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - latch inputs
+     - kick on LA at ff, 85 C, 1.98 V, passives high
+     - GA above GT during the kick
+     - kick on SN and SH
+     - LA - LB for each mV of SN - SH, ff / ss_cold
+     - threshold moved by the previous read at ss_cold (mV of SN)
+   * - no capacitor, switches W 0.42 (before)
+     - 0.65 V
+     - -0.06 V (triode)
+     - 26 and 38 mV
+     - 6.3 / 4.1
+     - 0.01
+   * - 55 fF, switches W 0.42
+     - 0.20 V
+     - 0.28 V
+     - 2.5 and 3.7 mV
+     - 2.0 / 1.3
+     - 2.2
+   * - 30 fF, switches W 0.84 (built)
+     - 0.28 V
+     - 0.22 V
+     - 3.8 and 5.7 mV
+     - 2.7 / 1.8
+     - 0.18
+
+The 55 fF capacitors were built first. At ff_hot the 20 seeds then passed, but at ss_cold the
+trip after a virgin read rose to 189.3 kOhm against 152.5 kOhm after a 2 kOhm read in the other
+range, and one column of seed 17 tripped at 313.2 kOhm after a virgin read, over the 300 kOhm limit
+(``make trip-seeds``). At ss and -40 C VMID is 0.83 V, where the minimum auto-zero switches conduct
+poorly, and with the extra capacitance LA and LB no longer settled to VMID between reads, so the
+previous decision was carried into the next one. The capacitors were therefore reduced to 30 fF,
+which also keeps more of the signal at ss_cold, and the switches were doubled, so that LA and LB
+settle between reads. Coupling capacitors of 5
+by 5 um were also tried in the bench; they slowed the recovery of GA and GB after a strong read
+and moved the threshold with the previous data by up to 20 nA of sense current, so CCA and CCB stay
+at 3.5 um. The signal that reaches the StrongARM is smaller than before, so its own offset weighs
+about twice as much against SN.
+
+The capacitors are drawn above CCB and CCA, over the precharge, with their bottom plates joined to
+those of CCB and CCA and their top plates on VSS. They are 2.4 um wide because each must keep
+1.34 um from unrelated metal3 (the VSS landing at x 10.5 and the VMID lane at x 16.8), and they
+start 1.25 um above CCB and CCA so that the bottom plates keep 1.2 um apart (capm.2b). The taller
+PMOS switches put their lower ends under the AZB line, so their rings now reach VDD from the top.
+
+With the capacitors and switches as built (``signoff sim``, schematic column with extracted wiring,
+2026-12-21), the trip at ff, 85 C, 1.98 V with the passives high is 163.9 kOhm and 18.93 kOhm after
+every history, limit ratio 2.178. ``make trip-seeds`` passed the end check in every seed at both
+corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 20 seeds
+     - normal trip (kOhm), sigma of ln R
+     - verify trip (kOhm), sigma of ln R
+     - limit ratio
+   * - ss_cold
+     - 152.5 to 252.4, 8.8 %
+     - 14.19 to 21.86, 8.1 %
+     - 1.660 to 1.942
+   * - ff_hot
+     - 114.4 to 132.1, 4.3 %
+     - 12.29 to 15.25, 4.8 %
+     - 1.767 to 1.887
+
+At ss_cold the spread is wider than the 7.7 % and 7.4 % of the earlier circuit (152.5 to 218.6 kOhm),
+because the StrongARM's offset now weighs more against SN. ``make crossings`` then held the trip at
+all four crossings, each column giving one grid point after every history: 141.9 and 15.25 kOhm
+at ss, -40 C, 1.98 V, 152.5 and 16.39 kOhm at ff, 85 C, 1.62 V, 114.4 and 12.29 kOhm at ss with the
+passives low and 163.9 and 18.93 kOhm at ff with the passives high, limit ratio 1.745 to 2.178.
+Phase margin (55.1 to 59.2 degrees), start-up and the preamp offset held there too. The program
+bench gave 1.98011 V at the two 1.98 V crossings, the microvolt residual of the locked corners
+(see the thin-oxide stress at the instant of breakdown above), which is listed in signoff/pending. The case at ff, 85 C, 1.98 V with the
+passives high now runs in CI as signoff/crossing.toml.
+
+Figures from plain ngspice
+--------------------------
+
+signoff runs ngspice with its own start-up file, which sets ``ngbehavior=hsa`` among other
+options. The same trip deck run with plain ngspice and no start-up file gave a different operating
+point at ff, 85 C, 1.98 V with the passives high (VMID 1471 mV against 1454 mV, SRN 1461 mV against
+1440 mV), and its first decision went the other way. Which option makes the difference was not
+isolated. Figures in these notes are from ``signoff sim`` unless another run is named. The
+program-stress deck above that gave different figures under ``signoff sim`` and plain ngspice ran
+with and without that file; whether it accounts for the whole difference was not checked.

@@ -97,6 +97,23 @@ proc draw_latch {} {
     set la_x 11.75
     set la_jog 50.6
 
+    # Kick capacitors above them, over the precharge, their bottom plates joined to LB and LA.
+    # They are narrow because each must stay 1.34 um from the VSS landing at x 10.5 and the VMID lane.
+    set kick_y 61.0
+    device clb sky130_fd_pr__cap_mim_m3_1 4.55 $kick_y w 2.4 l 6
+    device cla sky130_fd_pr__cap_mim_m3_1 14.02 $kick_y w 2.4 l 6
+    rect metal3 2.42 56.9 6.68 57.85
+    rect metal3 11.12 56.9 16.15 57.85
+
+    # top plates to VSS: CLA beside the strap, CLB over the top and under the VDD strap
+    rect metal4 [expr {$vss_x + 0.6}] 58.6 12.5 63.4
+    set plate_y 65.6
+    wire metal4 0.6 3.8 63.4 3.8 $plate_y
+    via3_landed 3.8 $plate_y
+    wire metal3 0.3 3.8 $plate_y $vss_x $plate_y
+    via3_landed $vss_x $plate_y
+    rect metal4 [expr {$vss_x - 0.6}] $latch(top) [expr {$vss_x + 0.6}] [expr {$plate_y + 0.3}]
+
     # gain row: pair MGB and MGA sharing a ring side, bias diode MGBN
     set row_top 47.55
     hang mgb sky130_fd_pr__nfet_01v8_lvt 8.635 $row_top w 2 l 0.5 nf 1 guard 1
@@ -184,10 +201,10 @@ proc draw_latch {} {
 
     # auto-zero switches: MZBP, MZBN and MZAN sharing a ring side, MZAP
     set row_top 42.85
-    hang mzbp sky130_fd_pr__pfet_01v8_lvt 6.165 $row_top w 0.42 l 0.35 nf 1 guard 1 topc 0
-    hang mzbn sky130_fd_pr__nfet_01v8_lvt 8.81 $row_top w 0.42 l 0.15 nf 1 guard 1 topc 0
-    hang mzan sky130_fd_pr__nfet_01v8_lvt 10.39 $row_top w 0.42 l 0.15 nf 1 guard 1 topc 0
-    hang mzap sky130_fd_pr__pfet_01v8_lvt 13.035 $row_top w 0.42 l 0.35 nf 1 guard 1 topc 0
+    hang mzbp sky130_fd_pr__pfet_01v8_lvt 6.165 $row_top w 0.84 l 0.35 nf 1 guard 1 topc 0
+    hang mzbn sky130_fd_pr__nfet_01v8_lvt 8.81 $row_top w 0.84 l 0.15 nf 1 guard 1 topc 0
+    hang mzan sky130_fd_pr__nfet_01v8_lvt 10.39 $row_top w 0.84 l 0.15 nf 1 guard 1 topc 0
+    hang mzap sky130_fd_pr__pfet_01v8_lvt 13.035 $row_top w 0.84 l 0.35 nf 1 guard 1 topc 0
     set zy [sd_y mzbn 0]
 
     # VMID to the outer P and inner N columns
@@ -220,10 +237,11 @@ proc draw_latch {} {
     set ty [expr {($y1 + $y2) / 2.0}]
     mcon 9.6 $ty
     wire metal1 0.29 9.6 $ty 9.6 $row_vss
-    set vdd_y 40.75
+    # above the rings, because AZB runs under their lower ends
+    set vdd_y 43.0
     foreach {name side} {mzbp left mzap right} {
         lassign [strap_tap $name $side] x y1 x y2
-        wire metal1 0.29 $x $y1 $x $vdd_y
+        wire metal1 0.29 $x $y2 $x $vdd_y
         via12 $x $vdd_y
         wire metal3 0.3 $x $vdd_y $vdd_x $vdd_y
     }

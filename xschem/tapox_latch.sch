@@ -57,23 +57,30 @@ T {output offset storage, about 25 fF} 300 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CCB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l29 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 520 230 0 0 {name=l30 sig_type=std_logic lab=LB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MZAN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1600 0 0 {name=CLA model=cap_mim_m3_1 W=2.4 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 1630 0 0 {name=l180 sig_type=std_logic lab=LA}
+T {about 30 fF: keeps the StrongARM's kick at the strobe off the gain stage and SN} 300 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=CLB model=cap_mim_m3_1 W=2.4 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 0 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1630 0 0 {name=l182 sig_type=std_logic lab=LB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MZAN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l31 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 800 230 0 0 {name=l32 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 760 200 0 0 {name=l33 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 800 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {latch inputs held at VMID until AZ falls} 820 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MZAP L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {latch inputs held at VMID until AZ falls; W 0.84 settles the kick capacitors between reads at ss and -40 C} 820 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MZAP L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l35 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1060 230 0 0 {name=l36 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 1020 200 0 0 {name=l37 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 1060 200 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 200 0 0 {name=MZBN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 200 0 0 {name=MZBN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l39 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1320 230 0 0 {name=l40 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1280 200 0 0 {name=l41 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 1320 200 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MZBP L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MZBP L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l43 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 20 430 0 0 {name=l44 sig_type=std_logic lab=LB}
 C {lab_pin.sym} -20 400 0 0 {name=l45 sig_type=std_logic lab=AZB}
