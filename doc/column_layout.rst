@@ -115,14 +115,13 @@ A MIM capacitor must keep 1.34 um from every metal3 shape that is not its own bo
 (capm.11). The taps of GB and GA therefore drop from the top plates on metal4 and reach metal3
 only at y 51.6, below the capacitors.
 
-The kick capacitors CLB and CLA (W 2.4, L 6) stand above CCB and CCA with the same orientation,
-from y 57.8 to 64.2, over the precharge block, which uses no metal3 or metal4 there. Their bottom
-plates are joined on metal3 to those of CCB and CCA, which are LB and LA, so each input keeps the
-same wiring. They start 1.25 um above CCB and CCA, because bottom plates of different capacitors
-must be 1.2 um apart where no metal3 joins them (capm.2b), and they are 2.4 um wide so that each
-keeps 1.34 um from the VSS landing at x 10.5 and from the VMID lane at x 16.8. CLA's top plate is
-joined to the VSS strap beside it on metal4. CLB's top plate rises on metal4 to y 65.6 and crosses
-under the VDD strap on metal3 to a via on the VSS strap.
+The kick capacitors CLB and CLA (W 3.7, L 4.3) stand above CCB and CCA, from y 58.1 to 62.8,
+partly over the precharge block, which uses no metal3 or metal4 there. They are mirrored so that
+their bottom-plate contacts face the VSS strap: CLA's contact lies on the strap, and the two bottom
+plates are one VSS piece of metal3 that runs under the VDD strap. Their top plates are joined on
+metal4 to the contact lines of CCB and CCA, which are LB and LA, by an L-shaped piece that keeps
+0.4 um from the wide top plates of CCB and CCA. They start 1.34 um above the plates of CCB and CCA
+(capm.11), and CLA ends 1.34 um short of the VMID lane.
 
 The delay chains of the precharge are drawn with ``inverter_row`` from ``layout/lib.tcl``. Each
 inverter has its PMOS above its NMOS with the gate contacts facing each other, the PMOS rings
@@ -178,7 +177,7 @@ ends exactly at the column's edges so that it joins its neighbour.
      - (0, 0), drawn in column coordinates
    * - tapox_latch
      - 1.7 to 17.1
-     - 7.06 to 61.15, its kick capacitors to 65.9
+     - 7.06 to 61.15, its kick capacitors to 62.8
      - (0, 0), drawn in column coordinates
    * - tapox_preamp
      - 17.1 to 48.0
@@ -272,8 +271,8 @@ The precharge, preamp and latch are drawn as cells of their own with the helpers
 signoff/column.toml. They follow these rules:
 
 * Each block stays inside its own area and uses metal1 to metal3. Metal4 is free for them
-  except the two supply straps. The latch's kick capacitors are the one exception: they lie over
-  the precharge on metal3 and metal4, from y 57.8 to 65.9.
+  except the two supply straps. The latch's kick capacitors are the one exception: they reach
+  over the precharge on metal3 and metal4, up to y 62.8.
 * The sense nets end on metal2 at the lower edge of the clamp row (y 78.1): X at x 8.4, SN at
   x 13.8, SRN at x 38.045 and SRV at x 44.245. They are continued straight down into the blocks
   below.
@@ -482,7 +481,7 @@ planted fault ``mirror_wrong_side`` must fail LVS.
    * - tapox_latch
      - clean
      - match
-     - 906.1
+     - 858.4
    * - tapox_preamp
      - clean
      - match

@@ -672,7 +672,7 @@ the pair's gates (19 and 26 mV), and the difference between the two, 7 mV, was l
 signal. At the moment of decision LA - LB had shrunk to 2 to 4 mV and was set by the kick rather
 than by the cell.
 
-CLA and CLB, MIM capacitors of W 2.4, L 6 (about 30 fF) from LA and LB to VSS, now take the
+CLA and CLB, MIM capacitors of W 3.7, L 4.3 (about 35 fF) from LA and LB to VSS, now take the
 kick, and the auto-zero switches that hold LA and LB at VMID are W 0.84 instead of W 0.42. The
 sizes come from a bench of the latch and precharge blocks alone (ideal current into SN, each
 history read followed by test reads around the threshold, ``signoff``'s start-up file, outside the
@@ -699,12 +699,18 @@ project):
      - 2.5 and 3.7 mV
      - 2.0 / 1.3
      - 2.2
-   * - 30 fF, switches W 0.84 (built)
+   * - 30 fF, switches W 0.84
      - 0.28 V
      - 0.22 V
      - 3.8 and 5.7 mV
      - 2.7 / 1.8
      - 0.18
+   * - 35 fF, switches W 0.84 (built)
+     - 0.27 V
+     - 0.23 V
+     - 3.6 and 5.3 mV
+     - 2.6 / 1.7
+     - 0.20
 
 The 55 fF capacitors were built first. At ff_hot the 20 seeds then passed, but at ss_cold the
 trip after a virgin read rose to 189.3 kOhm against 152.5 kOhm after a 2 kOhm read in the other
@@ -713,17 +719,21 @@ range, and one column of seed 17 tripped at 313.2 kOhm after a virgin read, over
 poorly, and with the extra capacitance LA and LB no longer settled to VMID between reads, so the
 previous decision was carried into the next one. The capacitors were therefore reduced to 30 fF,
 which also keeps more of the signal at ss_cold, and the switches were doubled, so that LA and LB
-settle between reads. Coupling capacitors of 5
+settle between reads. Those capacitors (W 2.4, L 6, above CCB and CCA with LA and LB on their
+bottom plates) put the latch's bounding box at 906 um2 against its own area row of 860 um2 in
+signoff/column.toml, because CLB's top plate could reach VSS only over the top. They were redrawn
+as W 3.7, L 4.3 with VSS on the bottom plates, which ends the latch at y 62.8 (858.4 um2). Coupling capacitors of 5
 by 5 um were also tried in the bench; they slowed the recovery of GA and GB after a strong read
 and moved the threshold with the previous data by up to 20 nA of sense current, so CCA and CCB stay
 at 3.5 um. The signal that reaches the StrongARM is smaller than before, so its own offset weighs
 about twice as much against SN.
 
-The capacitors are drawn above CCB and CCA, over the precharge, with their bottom plates joined to
-those of CCB and CCA and their top plates on VSS. They are 2.4 um wide because each must keep
-1.34 um from unrelated metal3 (the VSS landing at x 10.5 and the VMID lane at x 16.8), and they
-start 1.25 um above CCB and CCA so that the bottom plates keep 1.2 um apart (capm.2b). The taller
-PMOS switches put their lower ends under the AZB line, so their rings now reach VDD from the top.
+The capacitors are drawn above CCB and CCA, mirrored so that their bottom-plate contacts face the
+VSS strap. Their bottom plates are one VSS piece of metal3 that runs under the VDD strap, and their
+top plates are joined on metal4 to the contact lines of CCB and CCA, which are LB and LA. They start
+1.34 um above the plates of CCB and CCA (capm.11), and CLA ends 1.34 um short of the VMID lane. The
+taller PMOS switches put their lower ends under the AZB line, so their rings now reach VDD from the
+top.
 
 With the capacitors and switches as built (``signoff sim``, schematic column with extracted wiring,
 2026-12-21), the trip at ff, 85 C, 1.98 V with the passives high is 163.9 kOhm and 18.93 kOhm after
@@ -738,22 +748,26 @@ corners:
      - verify trip (kOhm), sigma of ln R
      - limit ratio
    * - ss_cold
-     - 152.5 to 252.4, 8.8 %
-     - 14.19 to 21.86, 8.1 %
+     - 152.5 to 271.2, 9.0 %
+     - 14.19 to 21.86, 8.0 %
      - 1.660 to 1.942
    * - ff_hot
-     - 114.4 to 132.1, 4.3 %
-     - 12.29 to 15.25, 4.8 %
-     - 1.767 to 1.887
+     - 106.4 to 132.1, 4.5 %
+     - 12.29 to 15.25, 4.6 %
+     - 1.767 to 1.888
 
-At ss_cold the spread is wider than the 7.7 % and 7.4 % of the earlier circuit (152.5 to 218.6 kOhm),
-because the StrongARM's offset now weighs more against SN. ``make crossings`` then held the trip at
-all four crossings, each column giving one grid point after every history: 141.9 and 15.25 kOhm
-at ss, -40 C, 1.98 V, 152.5 and 16.39 kOhm at ff, 85 C, 1.62 V, 114.4 and 12.29 kOhm at ss with the
-passives low and 163.9 and 18.93 kOhm at ff with the passives high, limit ratio 1.745 to 2.178.
-Phase margin (55.1 to 59.2 degrees), start-up and the preamp offset held there too. The program
-bench gave 1.98011 V at the two 1.98 V crossings, the microvolt residual of the locked corners
-(see the thin-oxide stress at the instant of breakdown above), which is listed in signoff/pending. The case at ff, 85 C, 1.98 V with the
+At ss_cold the normal spread is wider than the 7.7 % of the earlier circuit (152.5 to 218.6 kOhm),
+because the StrongARM's offset now weighs more against SN, and the highest column (seed 17, after
+a virgin read) lies 10 % under the 300 kOhm limit. In that seed the four columns searched after a
+virgin read tripped at 218.6 to 271.2 kOhm and the four after a 2 kOhm read at 189.3 to 203.4 kOhm;
+each column has one history only, so the run cannot tell the column's mismatch from the history.
+``make crossings`` then held the trip at all four crossings, each column giving one grid point
+after every history: 141.9 and 15.25 kOhm at ss, -40 C, 1.98 V,
+152.5 and 16.39 kOhm at ff, 85 C, 1.62 V, 114.4 and 12.29 kOhm at ss with the passives low and
+163.9 and 18.93 kOhm at ff with the passives high, limit ratio 1.745 to 2.178. Phase margin (55.1 to 59.2 degrees), start-up and the
+preamp offset held there too. The program bench gave 1.98011 V at the two 1.98 V crossings, the
+microvolt residual of the locked corners (see the thin-oxide stress at the instant of breakdown
+above), which is listed in signoff/pending. The case at ff, 85 C, 1.98 V with the
 passives high now runs in CI as signoff/crossing.toml.
 
 Figures from plain ngspice

@@ -97,22 +97,23 @@ proc draw_latch {} {
     set la_x 11.75
     set la_jog 50.6
 
-    # Kick capacitors above them, over the precharge, their bottom plates joined to LB and LA.
-    # They are narrow because each must stay 1.34 um from the VSS landing at x 10.5 and the VMID lane.
-    set kick_y 61.0
-    device clb sky130_fd_pr__cap_mim_m3_1 4.55 $kick_y w 2.4 l 6
-    device cla sky130_fd_pr__cap_mim_m3_1 14.02 $kick_y w 2.4 l 6
-    rect metal3 2.42 56.9 6.68 57.85
-    rect metal3 11.12 56.9 16.15 57.85
-
-    # top plates to VSS: CLA beside the strap, CLB over the top and under the VDD strap
-    rect metal4 [expr {$vss_x + 0.6}] 58.6 12.5 63.4
-    set plate_y 65.6
-    wire metal4 0.6 3.8 63.4 3.8 $plate_y
-    via3_landed 3.8 $plate_y
-    wire metal3 0.3 3.8 $plate_y $vss_x $plate_y
-    via3_landed $vss_x $plate_y
-    rect metal4 [expr {$vss_x - 0.6}] $latch(top) [expr {$vss_x + 0.6}] [expr {$plate_y + 0.3}]
+    # Kick capacitors above them, mirrored so that their bottom-plate contacts face the VSS strap.
+    # The bottom plates are VSS, one metal3 piece under the VDD strap, and the top plates are LB
+    # and LA, joined on metal4 to the contact lines of CCB and CCA. They stay 1.34 um from
+    # unrelated metal3 (the plates of CCB and CCA, the VMID lane) and end at y 62.8.
+    set kick_y 60.45
+    device clb sky130_fd_pr__cap_mim_m3_1 4.52 $kick_y w 3.7 l 4.3
+    device cla sky130_fd_pr__cap_mim_m3_1 12.62 $kick_y w 3.7 l 4.3
+    foreach name {clb cla} {
+        select cell $name
+        sideways
+        select clear
+    }
+    rect metal3 7.2 58.1 9.95 59.0
+    rect metal4 7.28 56.85 7.76 59.2
+    rect metal4 6.6 57.0 7.76 59.2
+    rect metal4 15.98 56.85 16.46 59.2
+    rect metal4 14.6 57.0 16.46 59.2
 
     # gain row: pair MGB and MGA sharing a ring side, bias diode MGBN
     set row_top 47.55

@@ -57,13 +57,13 @@ T {output offset storage, about 25 fF} 300 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CCB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l29 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 520 230 0 0 {name=l30 sig_type=std_logic lab=LB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1600 0 0 {name=CLA model=cap_mim_m3_1 W=2.4 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 1570 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 260 1630 0 0 {name=l180 sig_type=std_logic lab=LA}
-T {about 30 fF: keeps the StrongARM's kick at the strobe off the gain stage and SN} 300 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=CLB model=cap_mim_m3_1 W=2.4 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1570 0 0 {name=l181 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 1630 0 0 {name=l182 sig_type=std_logic lab=LB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1600 0 0 {name=CLA model=cap_mim_m3_1 W=3.7 L=4.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 0 {name=l179 sig_type=std_logic lab=LA}
+C {lab_pin.sym} 260 1630 0 0 {name=l180 sig_type=std_logic lab=VSS}
+T {about 35 fF: keeps the StrongARM's kick at the strobe off the gain stage and SN} 300 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=CLB model=cap_mim_m3_1 W=3.7 L=4.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 0 {name=l181 sig_type=std_logic lab=LB}
+C {lab_pin.sym} 520 1630 0 0 {name=l182 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MZAN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l31 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 800 230 0 0 {name=l32 sig_type=std_logic lab=VMID}
