@@ -54,12 +54,12 @@ devices side by side in an inverter row share one side of their rings.
      - follower MD under X, the SN reset (MRN, MRP) and hold (MHN, MHP) switches beside SN, the
        3 um hold capacitor CH on the left, and the delay chain in two inverter rows below
    * - tapox_latch
-     - 15.4 by 54.09
-     - from the top: the loads RLB and RLA with the coupling capacitors CCB and CCA over them (the
-       kick capacitors CLB and CLA above those, over the precharge), the gain row (MGB, MGA, MGBN), the auto-zero switches with the AZB inverter beside the gain
-       row, the StrongARM input row (MNA, MA, MT, MB, MNB) and load row, the inverter row with the
-       output buffer on its left, and at the bottom the tail MGT on the left, the two NAND gates
-       and the bias PMOS MGBP on the right
+     - 15.4 by 55.74
+     - from the top: the kick capacitors CLB and CLA, partly over the precharge, the loads RLB and
+       RLA with the coupling capacitors CCB and CCA over them, the gain row (MGB, MGA, MGBN), the
+       auto-zero switches with the AZB inverter beside the gain row, the StrongARM input row (MNA,
+       MA, MT, MB, MNB) and load row, the inverter row with the output buffer on its left, and at
+       the bottom the tail MGT on the left, the two NAND gates and the bias PMOS MGBP on the right
    * - tapox_preamp
      - 30.9 by 54.0
      - from the bottom: the verify mirror in three rows with the verify catch MCV beside the short
@@ -279,8 +279,8 @@ signoff/column.toml. They follow these rules:
 * STB, SETTLE, RANGE, PRE and VMID are taken from the channel by via2 from a metal2 drop. No
   control line may run over the preamp's mirrors or along SN, SH, SRN or SRV outside the channel.
 * Supplies come from the metal4 straps or from the channel rails. A MIM capacitor (SH in the
-  precharge, CCA, CCB, CLA and CLB in the latch) must keep clear of the straps, which occupy x 8.1 to 11.1
-  on metal4.
+  precharge, CCA, CCB, CLA and CLB in the latch) must keep clear of the straps, which occupy
+  x 8.1 to 11.1 on metal4.
 * SN reaches the preamp by a metal2 jog to the right inside the precharge area and down the gap
   between the latch and the preamp, under no control line.
 * DOUT leaves the latch at the lower edge of the column on metal2, inside the latch's x range.

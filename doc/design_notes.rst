@@ -662,15 +662,15 @@ StrongARM kick through the offset-storage capacitors
 The crossed-corner trip at ff, 85 C, 1.98 V with the passives high still failed its end check at
 commit 40d55f8, and the first decision of the failing search read 158.1 kOhm unprogrammed although
 every later read put the trip near 164 kOhm. A copy of the trip bench that also wrote the node
-voltages, run by ``signoff sim`` on the schematic column with extracted wiring, showed the cause. Reads with almost equal inputs, LA - LB of 20.0 and
-21.7 mV just before the strobe, were decided opposite ways, and a read with -8.6 mV was decided
-the same way as the second. When STB rises, the StrongARM's tail falls from about 1.49 V to VSS
-and the input pair's channel charge pulls the floating inputs LA and LB down by 0.65 V. Through the
-25 fF coupling capacitors this pulled GA and GB down by 0.55 V, below the gain stage's tail GT, so
-the pair went into triode and shorted its outputs together. The kick also reached SN and SH through
-the pair's gates (19 and 26 mV), and the difference between the two, 7 mV, was larger than the
-signal. At the moment of decision LA - LB had shrunk to 2 to 4 mV and was set by the kick rather
-than by the cell.
+voltages, run by ``signoff sim`` on the schematic column with extracted wiring, showed the cause.
+Reads with almost equal inputs, LA - LB of 20.0 and 21.7 mV just before the strobe, were decided
+opposite ways, and a read with -8.6 mV was decided the same way as the second. When STB rises, the
+StrongARM's tail falls from about 1.49 V to VSS and the input pair's channel charge pulls the
+floating inputs LA and LB down by 0.65 V. Through the 25 fF coupling capacitors this pulled GA and
+GB down by 0.55 V, below the gain stage's tail GT, so the pair went into triode and shorted its
+outputs together. The kick also reached SN and SH through the pair's gates (19 and 26 mV), and the
+difference between the two, 7 mV, was larger than the signal. At the moment of decision LA - LB had
+shrunk to 2 to 4 mV and was set by the kick rather than by the cell.
 
 CLA and CLB, MIM capacitors of W 3.7, L 4.3 (about 35 fF) from LA and LB to VSS, now take the
 kick, and the auto-zero switches that hold LA and LB at VMID are W 0.84 instead of W 0.42. The
@@ -722,11 +722,11 @@ which also keeps more of the signal at ss_cold, and the switches were doubled, s
 settle between reads. Those capacitors (W 2.4, L 6, above CCB and CCA with LA and LB on their
 bottom plates) put the latch's bounding box at 906 um2 against its own area row of 860 um2 in
 signoff/column.toml, because CLB's top plate could reach VSS only over the top. They were redrawn
-as W 3.7, L 4.3 with VSS on the bottom plates, which ends the latch at y 62.8 (858.4 um2). Coupling capacitors of 5
-by 5 um were also tried in the bench; they slowed the recovery of GA and GB after a strong read
-and moved the threshold with the previous data by up to 20 nA of sense current, so CCA and CCB stay
-at 3.5 um. The signal that reaches the StrongARM is smaller than before, so its own offset weighs
-about twice as much against SN.
+as W 3.7, L 4.3 with VSS on the bottom plates, which ends the latch at y 62.8 (858.4 um2).
+Coupling capacitors of 5 by 5 um were also tried in the bench; they slowed the recovery of GA and
+GB after a strong read and moved the threshold with the previous data by up to 20 nA of sense
+current, so CCA and CCB stay at 3.5 um. Before the strobe the StrongARM now sees about 2.4 times
+less signal than before, so its own offset weighs that much more against SN.
 
 The capacitors are drawn above CCB and CCA, mirrored so that their bottom-plate contacts face the
 VSS strap. Their bottom plates are one VSS piece of metal3 that runs under the VDD strap, and their
@@ -762,13 +762,16 @@ a virgin read) lies 10 % under the 300 kOhm limit. In that seed the four columns
 virgin read tripped at 218.6 to 271.2 kOhm and the four after a 2 kOhm read at 189.3 to 203.4 kOhm;
 each column has one history only, so the run cannot tell the column's mismatch from the history.
 ``make crossings`` then held the trip at all four crossings, each column giving one grid point
-after every history: 141.9 and 15.25 kOhm at ss, -40 C, 1.98 V,
-152.5 and 16.39 kOhm at ff, 85 C, 1.62 V, 114.4 and 12.29 kOhm at ss with the passives low and
-163.9 and 18.93 kOhm at ff with the passives high, limit ratio 1.745 to 2.178. Phase margin (55.1 to 59.2 degrees), start-up and the
-preamp offset held there too. The program bench gave 1.98011 V at the two 1.98 V crossings, the
-microvolt residual of the locked corners (see the thin-oxide stress at the instant of breakdown
-above), which is listed in signoff/pending. The case at ff, 85 C, 1.98 V with the
+after every history: 141.9 and 15.25 kOhm at ss, -40 C, 1.98 V, 152.5 and 16.39 kOhm at ff,
+85 C, 1.62 V, 114.4 and 12.29 kOhm at ss with the passives low and 163.9 and 18.93 kOhm at ff with
+the passives high, limit ratio 1.745 to 2.178. Phase margin (55.1 to 59.2 degrees), start-up and
+the preamp offset held there too. The program bench gave 1.98011 V at the two 1.98 V crossings,
+the microvolt residual of the locked corners (see the thin-oxide stress at the instant of
+breakdown above), which is listed in signoff/pending. The case at ff, 85 C, 1.98 V with the
 passives high now runs in CI as signoff/crossing.toml.
+
+In the CI run of commit 8cb9987 the 20 seeds at tt gave normal trips of 132.1 to 189.3 kOhm (sigma
+of ln R 5.8 %, against 4.5 % before) and verify trips of 13.21 to 17.61 kOhm (5.6 %).
 
 Figures from plain ngspice
 --------------------------

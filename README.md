@@ -35,12 +35,12 @@ SN integrates the difference between the mirror current and the cell current fro
 reset to the strobe. An lvt gain stage (gain about 6) amplifies SN against SH, its sampled start
 level, into the StrongARM latch through two 25 fF coupling capacitors. Each StrongARM input also
 has 35 fF to VSS, which takes the StrongARM's kick when the strobe rises, so that the gain stage
-stays in saturation and SN and SH move by only a few millivolts. The gain stage's tail is mirrored 15
-times from one unit of the SRN diode, so its resistive loads drop about 0.5 V at every corner and
-track the reference resistor. Whenever CLE is low (between reads and during precharge) SN is held
-at VMID, SH follows it and the StrongARM inputs are held at VMID. After CLE rises, auto-zero ends
-first and the SN reset two slow inverter stages later, so the gain stage's offset is stored and
-the StrongARM sees only the change of SN during sensing, and no read leaves anything behind for
+stays in saturation and SN and SH move by only a few millivolts. The gain stage's tail is mirrored
+15 times from one unit of the SRN diode, so its resistive loads drop about 0.5 V at every corner
+and track the reference resistor. Whenever CLE is low (between reads and during precharge) SN is
+held at VMID, SH follows it and the StrongARM inputs are held at VMID. After CLE rises, auto-zero
+ends first and the SN reset two slow inverter stages later, so the gain stage's offset is stored
+and the StrongARM sees only the change of SN during sensing, and no read leaves anything behind for
 the next one.
 
 A read takes nine clocks of 4 ns: precharge for three with the word line up, sense for three,
@@ -74,7 +74,7 @@ four clocks with every bitline pulled to VSS.
 ## Results
 
 The figures below come from `signoff run signoff/tapox.toml` in a fresh clone (the CI job,
-`bash .ci/run`) on 2026-12-20 at commit 1d6c0ef. The readback, access and program benches simulate
+`bash .ci/run`) on 2026-12-21 at commit 8cb9987. The readback, access and program benches simulate
 the extracted column (Magic's capacitance-only extraction of the drawn column, with parallel
 fingers merged), with the other blocks (bias, read-level buffer, word drivers) as schematics. The
 trip bench simulates the schematic column with the extracted wiring laid onto its nets, and its
@@ -85,12 +85,13 @@ schematic blocks only. No figure comes from a model.
 | specification row (bench) | limit | figure | netlist | run |
 |---|---|---|---|---|
 | pattern read back in both ranges (readback, misreads) | 0 | 0 at every corner | extracted column | 5 corners |
-| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 26.4 (ff_hot) to 28.4 ns (ss_cold), stretch missed | extracted column | 5 corners at 1.62 V |
+| access time at 1.62 V (access) | 40 ns, stretch 20 ns | 26.4 (ff_hot) to 28.0 ns (ss_cold), stretch missed | extracted column | 5 corners at 1.62 V |
 | normal trip resistance (trip) | 80 to 300 kOhm | 122.9 (ff_hot) to 176.1 kOhm (ss_cold), 152.5 at tt, after every history | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
-| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 163.9 kOhm over the 160 columns, sigma(ln R) 4.5 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
+| normal trip resistance, 20 seeds (trip) | 80 to 300 kOhm | 132.1 to 189.3 kOhm over the 160 columns, sigma(ln R) 5.8 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
 | verify trip resistance (trip) | 8 to 30 kOhm | 13.21 (ff_hot) to 17.61 kOhm (ss_cold), 15.25 at tt | schematic column, extracted wiring, not the drawn column | 5 corners, every history |
-| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 14.19 to 17.61 kOhm over the 160 columns, sigma(ln R) 5.4 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
-| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.822 (sf_hot) to 2.065 (fs_cold); 1.757 to 1.915 over the 20 seeds | schematic column, extracted wiring, not the drawn column | 5 corners, 20 seeds |
+| verify trip resistance, 20 seeds (trip) | 8 to 30 kOhm | 13.21 to 17.61 kOhm over the 160 columns, sigma(ln R) 5.6 % | schematic column, extracted wiring, not the drawn column | tt, 20 seeds |
+| 2 kOhm cell current over the verify trip current (trip) | at least 1 | 1.825 (sf_hot) to 2.066 (fs_cold); 1.752 to 1.914 over the 20 seeds | schematic column, extracted wiring, not the drawn column | 5 corners, 20 seeds |
+| trips and limit ratio at ff, 85 C, 1.98 V with the passives high (trip, signoff/crossing.toml) | as above | 163.9 kOhm, 18.93 kOhm, ratio 2.178, after every history | schematic column, extracted wiring, not the drawn column | one crossed corner |
 | peak read current of a cell (readback) | 60 uA | 11.5 (ss_cold) to 23.0 uA (ff_hot) | extracted column | 5 corners |
 | virgin oxide during reads (readback) | 1.2 V | 0.28 (sf_hot) to 0.34 V (fs_cold) | extracted column | 5 corners |
 | thin-oxide stress under the program pulse, the cell breaking in mid-pulse, VDD 1.98 V at the pins (program) | 1.98 V | 1.62 V at the 1.62 V corners, 1.80 V at tt, 1.98011 V (ff_hot) and 1.98009 V (fs_cold), missed and listed in signoff/pending | extracted column | 5 corners at VPP 5.25 V |
@@ -99,16 +100,16 @@ schematic blocks only. No figure comes from a model.
 | bias and buffer start-up (startup) | started | 1 at every corner | schematic | 5 corners |
 | preamp offset sigma (offset) | stretch 2 mV | 2.05 mV, missed | schematic | tt, 20 seeds |
 
-The run took 18.1 minutes on 8 cores and 136 CPU minutes. signoff/column.toml in the same run
+The run took 26.2 minutes on 8 cores and 171 CPU minutes. signoff/column.toml in the same run
 passed DRC, LVS and extraction of every block and of the column, and its column_read row
 (0 misreads at tt, ss_cold and ff_hot on the extracted column); only its own program-block area
-row is open.
+row is open. signoff/crossing.toml printed SIGNOFF PASS.
 
 The trip search brackets each trip to 7.5 %, and a figure is the middle of its bracket, so 141.9
 and 152.5 kOhm are neighbouring grid points. At the five corners every column is searched after
 four histories (a 2 kOhm or a virgin word read just before, in the same range or in the other);
-the histories of one column gave the same grid point at tt, ff_hot, sf_hot and fs_cold and
-differed by one grid step at ss_cold. The 20 seeds run the same-range histories only, and sigma(ln
+the histories of one column gave the same grid point at tt, ff_hot and sf_hot and differed by
+one grid step at ss_cold and fs_cold. The 20 seeds run the same-range histories only, and sigma(ln
 R) is taken over their 160 columns.
 
 The read energy leaves out the sequencer's own switching, because the whole-macro benches run the
@@ -187,15 +188,18 @@ access and trip benches cap the time step at 0.5 ns, which moved the sense signa
 against 0.02 ns at tt in a slice of eight columns; 1 ns moved the normal trip by one step of the
 search. The readback, whose cells lie far from either trip, caps it at 1 ns.
 
-| bench | CPU time of one run in the CI run of 1d6c0ef |
+| bench | CPU time of one run in the CI run of 8cb9987 |
 |---|---|
-| readback, extracted column | 10.2 to 11.5 min a corner |
-| access, extracted column | 2.6 to 2.9 min a corner |
-| trip, a corner (four histories, 60 reads) | 3.0 to 4.2 min |
-| trip, a mismatch seed (same-range histories) | 2.0 to 2.5 min |
-| program, extracted column | 1.1 min a corner |
-| column_read (signoff/column.toml), extracted column | 0.2 to 0.3 min a corner |
+| readback, extracted column | 12.9 to 14.8 min a corner |
+| access, extracted column | 3.2 to 3.7 min a corner |
+| trip, a corner (four histories, 60 reads) | 3.7 to 5.1 min |
+| trip, a mismatch seed (same-range histories) | 2.3 to 2.9 min |
+| trip, the crossed corner of signoff/crossing.toml | 3.3 min |
+| program, extracted column | 1.3 to 1.4 min a corner |
+| column_read (signoff/column.toml), extracted column | 0.3 to 0.4 min a corner |
 | stability, startup, offset | under 10 s each |
 
 Each run is one single-threaded ngspice process, and the figures are the wall time of each run
-while eight ran at once on 8 cores. The whole CI run took 136 CPU minutes.
+while eight ran at once on 8 cores. The whole CI run took 171 CPU minutes. The program bench,
+whose circuit did not change, took about a fifth longer than in the previous run (1.1 min a
+corner), so part of the rise is the machine's.
