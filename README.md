@@ -124,7 +124,7 @@ Runs outside CI, each recorded with its misses:
 | `make trip-seeds` (2026-12-21, the latch with its kick capacitors, schematic column with extracted wiring) | The trips hold for that netlist and do not carry over to the drawn column, which trips lower and whose trip is not measured. Every seed passed the end check at both corners. ss_cold: normal 152.5 to 271.2 kOhm (sigma of ln R 9.0 %), verify 14.19 to 21.86 kOhm (8.0 %), limit ratio 1.660 to 1.942. ff_hot: normal 106.4 to 132.1 kOhm (4.5 %), verify 12.29 to 15.25 kOhm (4.6 %), limit ratio 1.767 to 1.888 |
 | `make crossings` (2026-12-21, same circuit) | the trip (schematic column with extracted wiring) held at all four crossings with one grid point a column after every history: normal 114.4 (ss, passives low) to 163.9 kOhm (ff, passives high), verify 12.29 to 18.93 kOhm, limit ratio 1.745 to 2.178; phase margin 55.1 to 59.2 degrees, start-up and offset held; program stress 1.98011 V at the two 1.98 V crossings, listed in signoff/pending. The crossing at ff, 85 C, 1.98 V with the passives high runs in CI (signoff/crossing.toml) |
 | two-bit program at ff_hot, the program bench edited outside the repository (circuit of commit fa1ae47) | VPP held over the step to the second bit: 1.98413 V; VPP held until the operation ends: 2.05488 V; listed in signoff/pending |
-| `make mismatch-table` (schematic, after the tail and reset changes) | normal: preamp 3.3 %, latch 2.4 %, precharge 2.4 %, the rest under 2 %; verify: preamp 5.8 %, reference branch 2.8 %, clamp 2.4 %; see doc/design_notes.rst |
+| `make mismatch-table` (schematic, after the tail and reset changes, before the kick capacitors) | normal: preamp 3.3 %, latch 2.4 %, precharge 2.4 %, the rest under 2 %; verify: preamp 5.8 %, reference branch 2.8 %, clamp 2.4 %; see doc/design_notes.rst |
 
 ## Use
 
