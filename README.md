@@ -74,7 +74,7 @@ four clocks with every bitline pulled to VSS.
 ## Results
 
 The figures below come from `signoff run signoff/tapox.toml` in a fresh clone (the CI job,
-`bash .ci/run`) on 2026-12-21 at commit 8cb9987. The readback, access and program benches simulate
+`bash .ci/run`) on 2026-12-21 at commit f69b90a. The readback, access and program benches simulate
 the extracted column (Magic's capacitance-only extraction of the drawn column, with parallel
 fingers merged), with the other blocks (bias, read-level buffer, word drivers) as schematics. The
 trip bench simulates the schematic column with the extracted wiring laid onto its nets, and its
@@ -100,7 +100,7 @@ schematic blocks only. No figure comes from a model.
 | bias and buffer start-up (startup) | started | 1 at every corner | schematic | 5 corners |
 | preamp offset sigma (offset) | stretch 2 mV | 2.05 mV, missed | schematic | tt, 20 seeds |
 
-The run took 26.2 minutes on 8 cores and 171 CPU minutes. signoff/column.toml in the same run
+The run took 23.0 minutes on 8 cores and 152 CPU minutes. signoff/column.toml in the same run
 passed DRC, LVS and extraction of every block and of the column, and its column_read row
 (0 misreads at tt, ss_cold and ff_hot on the extracted column); only its own program-block area
 row is open. signoff/crossing.toml printed SIGNOFF PASS.
@@ -188,18 +188,18 @@ access and trip benches cap the time step at 0.5 ns, which moved the sense signa
 against 0.02 ns at tt in a slice of eight columns; 1 ns moved the normal trip by one step of the
 search. The readback, whose cells lie far from either trip, caps it at 1 ns.
 
-| bench | CPU time of one run in the CI run of 8cb9987 |
+| bench | CPU time of one run in the CI run of f69b90a |
 |---|---|
-| readback, extracted column | 12.9 to 14.8 min a corner |
-| access, extracted column | 3.2 to 3.7 min a corner |
-| trip, a corner (four histories, 60 reads) | 3.7 to 5.1 min |
-| trip, a mismatch seed (same-range histories) | 2.3 to 2.9 min |
-| trip, the crossed corner of signoff/crossing.toml | 3.3 min |
-| program, extracted column | 1.3 to 1.4 min a corner |
-| column_read (signoff/column.toml), extracted column | 0.3 to 0.4 min a corner |
+| readback, extracted column | 12.6 to 13.3 min a corner |
+| access, extracted column | 2.7 to 3.4 min a corner |
+| trip, a corner (four histories, 60 reads) | 3.5 to 4.9 min |
+| trip, a mismatch seed (same-range histories) | 1.7 to 2.5 min |
+| trip, the crossed corner of signoff/crossing.toml | 2.9 min |
+| program, extracted column | 0.9 to 1.0 min a corner |
+| column_read (signoff/column.toml), extracted column | 0.2 to 0.3 min a corner |
 | stability, startup, offset | under 10 s each |
 
 Each run is one single-threaded ngspice process, and the figures are the wall time of each run
-while eight ran at once on 8 cores. The whole CI run took 171 CPU minutes. The program bench,
-whose circuit did not change, took about a fifth longer than in the previous run (1.1 min a
-corner), so part of the rise is the machine's.
+while eight ran at once on 8 cores. The whole CI run took 152 CPU minutes. An earlier run of
+8cb9987, with the same circuits and benches, took 171 CPU minutes with every bench about a fifth
+slower, so these times vary with the machine by that much.
